@@ -1,0 +1,38 @@
+# laurel-slope: the column slice of a hybrid CI/SS ADC and its sizing tool.
+# `make` runs the main job on the committed sizes: netlists, layout, signoff.
+PY ?= python3
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Cells drawn so far (architecture 1.2 lists five).
+DRAWN := sa_ci_cell
+CONFIG := signoff/column_adc.toml
+
+.PHONY: all netlists layout test signoff bench clean
+all: netlists layout signoff
+
+netlists:
+	$(PY) -m sizer.cli netlists
+
+# Always rebuilt: a patched layout script must reach the GDS.
+layout:
+	@mkdir -p build/gds build/mag
+	@for c in $(DRAWN); do \
+	  echo "magic: layout/$$c.tcl -> build/gds/$$c.gds"; \
+	  (cd build/mag && CELL=$$c ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	     $(CURDIR)/layout/$$c.tcl > $$c.log 2>&1 < /dev/null) || { tail -30 build/mag/$$c.log; exit 1; }; \
+	  test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds"; tail -30 build/mag/$$c.log; exit 1; }; \
+	done
+
+test:
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# Design review R12: step against V_top over the span, with and without the cascode.
+.PHONY: cascode-study
+cascode-study:
+	$(PY) scripts/cascode_study.py --jobs 4

@@ -1,0 +1,48 @@
+"""Run one bench deck at one corner on the schematic netlists (the first issue's runner)."""
+from __future__ import annotations
+
+import re
+import tomllib
+from pathlib import Path
+
+from . import sim
+
+CORNER = re.compile(r"^(tt|ss|ff|sf|fs)_(-?\d+)C_(\d)v(\d\d)$")
+
+
+def parse_corner(name: str) -> tuple[str, float, float]:
+    """'ss_0C_1v62' -> ('ss', 0.0, 1.62)."""
+    m = CORNER.match(name)
+    if not m:
+        raise sim.SimError(f"corner '{name}' is not of the form tt_27C_1v80")
+    return m.group(1), float(m.group(2)), float(f"{m.group(3)}.{m.group(4)}")
+
+
+def bench_params(bench_text: str) -> dict[str, float]:
+    """The bench's own `.param name = number` lines."""
+    out: dict[str, float] = {}
+    for line in bench_text.splitlines():
+        m = re.match(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)([a-zA-Z]*)\s*$", line.strip())
+        if m:
+            scale = {"": 1, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12, "f": 1e-15}.get(m.group(3).lower())
+            if scale is None:
+                raise sim.SimError(f"bench .param {m.group(1)}: unknown suffix '{m.group(3)}'")
+            out[m.group(1)] = float(m.group(2)) * scale
+    return out
+
+
+def sizes(root: Path, cell: str) -> dict[str, float]:
+    data = tomllib.loads((Path(root) / "sizing" / "column_adc.sizes.toml").read_text())
+    return {k: float(v) for k, v in data[cell].items()}
+
+
+def run_bench(root: Path, bench: str, corner: str, workdir: Path, cells: list[str],
+              names: list[str] | None = None, netlists: list[Path] | None = None,
+              extra: str = "") -> dict[str, list[float]]:
+    process, temp, vdd = parse_corner(corner)
+    root = Path(root)
+    text = (root / "benches" / f"{bench}.sp").read_text()
+    nets = netlists or [root / "netlist" / f"{c}.spice" for c in cells]
+    deck = sim.assemble(text, nets, process, temp, vdd, extra=extra)
+    out = sim.run(deck, Path(workdir), name=f"{bench}_{corner}")
+    return sim.parse_figures(out, names)
