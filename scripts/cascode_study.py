@@ -27,9 +27,9 @@ MCAS = "XMCAS VTOP VCAS X VSS"
 CLOCK = "PULSE(0 {vdd} 15n 0.2n 0.2n 34.8n 50n)"
 
 
-def stretched_bench(late_clock: bool = False) -> str:
+def stretched_bench(late_clock: bool = False, tstep: str = "0.01n") -> str:
     text = (ROOT / "benches" / "ci_steps.sp").read_text()
-    subs = [("let nst = 8", f"let nst = {STEPS}"), ("tran 0.01n 600n", f"tran 0.01n {200 + 50 * STEPS}n")]
+    subs = [("let nst = 8", f"let nst = {STEPS}"), ("tran 0.01n 600n", f"tran {tstep} {200 + 50 * STEPS}n")]
     if late_clock:
         # CLK_CI held low through the sample phase; its first rise at 215 ns, as in the plan's table
         subs.append((CLOCK, CLOCK.replace("15n", "215n", 1)))
@@ -58,7 +58,7 @@ def one(corner: str, variant: str, work: Path) -> dict:
     d = work / f"{corner}_{variant}"
     d.mkdir(parents=True, exist_ok=True)
     net = shorted_netlist(d) if variant == "shorted" else ROOT / "netlist" / "sa_ci_cell.spice"
-    deck = sim.assemble(stretched_bench(variant == "late_clock"), [net], process, temp, vdd)
+    deck = sim.assemble(stretched_bench(variant == "late_clock", "0.05n" if variant == "tstep_0.05n" else "0.01n"), [net], process, temp, vdd)
     out = sim.run(deck, d, name="ci_steps32", timeout_s=1800)
     f = sim.parse_figures(out, ["step_mv", "spread_lsb"])
     vt = [f[f"vtop_{k}"][0] for k in range(STEPS + 1)]
@@ -75,7 +75,7 @@ def main() -> int:
     ap.add_argument("--work", default="build/study/cascode")
     args = ap.parse_args()
     work = ROOT / args.work
-    jobs = [(c, v) for c in CORNERS for v in ("cascode", "shorted", "late_clock")]
+    jobs = [(c, v) for c in CORNERS for v in ("cascode", "shorted", "late_clock", "tstep_0.05n")]
     with ThreadPoolExecutor(args.jobs) as ex:
         res = list(ex.map(lambda cv: one(cv[0], cv[1], work), jobs))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -88,7 +88,8 @@ def main() -> int:
          f"Deck: benches/ci_steps.sp with {STEPS} steps, on netlist/sa_ci_cell.spice (schematic), "
          "models from the kit's combined library; 'shorted' adds `VSHORT VTOP X 0` (M_cas drain to source); "
          "'late_clock' keeps the cascode but holds CLK_CI low through the 200 ns sample phase (first rise at 215 ns) "
-         "instead of running it from t = 0.",
+         "instead of running it from t = 0; 'tstep_0.05n' is the cascode variant with the transient's "
+         "maximum step 0.05 ns instead of 0.01 ns (numerical error).",
          "Step k = VTOP(end of cycle k-1) - VTOP(end of cycle k); spread = (max - min) over the 32 steps / LSB, "
          "1 LSB = 0.78125 mV.", "",
          "| corner | variant | first step (mV) | mean of steps 2 to 32 (mV) | last step (mV) | V_top at start, end (V) | spread (LSB) |",
@@ -98,7 +99,7 @@ def main() -> int:
         L.append(f"| {r['corner']} | {r['variant']} | {r['steps'][0]:.3f} | {rest:.3f} | {r['steps'][-1]:.3f} | "
                  f"{r['vtop'][0]:.3f}, {r['vtop'][-1]:.3f} | {r['spread']:.3f} |")
     L += ["", "Step size (mV) against V_top at the start of the step (V):", "",
-          "| V_top | " + " | ".join(f"{r['corner']} {r['variant']}" for r in res) + " |",
+          f"| V_top ({res[0]['corner']} {res[0]['variant']}) | " + " | ".join(f"{r['corner']} {r['variant']}" for r in res) + " |",
           "|---" * (len(res) + 1) + "|"]
     for k in range(0, STEPS, 2):
         L.append(f"| {res[0]['vtop'][k]:.3f} | " + " | ".join(f"{r['steps'][k]:.3f}" for r in res) + " |")

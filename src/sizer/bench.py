@@ -46,3 +46,26 @@ def run_bench(root: Path, bench: str, corner: str, workdir: Path, cells: list[st
     deck = sim.assemble(text, nets, process, temp, vdd, extra=extra)
     out = sim.run(deck, Path(workdir), name=f"{bench}_{corner}")
     return sim.parse_figures(out, names)
+
+
+PROBE = re.compile(r"\b([vViI])\(([^()]+)\)")
+
+
+def probes(bench_text: str) -> set[str]:
+    """Every net or source that a deck probes with v(...) or i(...), comments left out."""
+    found: set[str] = set()
+    for line in bench_text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        s = s.split(";", 1)[0]
+        for m in PROBE.finditer(s):
+            for name in m.group(2).split(","):
+                found.add(name.strip())
+    return found
+
+
+def inner_probes(bench_text: str) -> list[str]:
+    """Probes of nets inside an instance (x1.n): under a layout fault signoff reaches only
+    nets labelled in the top cell, so a row's deck must probe none (design review R1)."""
+    return sorted(p for p in probes(bench_text) if "." in p or ":" in p)

@@ -1,0 +1,40 @@
+"""Design review R1: no bench probes a net inside an instance. The check of every probe against
+the top cell's labels comes when column_adc is drawn."""
+from pathlib import Path
+
+import pytest
+
+from sizer import bench
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = sorted((ROOT / "benches").glob("*.sp"))
+
+
+def test_there_are_decks():
+    assert DECKS, "no benches/*.sp found"
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda p: p.name)
+def test_no_inner_probe(deck):
+    assert bench.inner_probes(deck.read_text()) == []
+
+
+def test_inner_probe_is_found():
+    text = "* t\nmeas tran a find v(vtop) at=1n\nmeas tran b find v(xdut.x) at=1n\n"
+    assert bench.inner_probes(text) == ["xdut.x"]
+
+
+def test_differential_and_current_probes():
+    assert bench.probes("meas tran a avg i(VDA) from=0 to=1n\nlet d = v(a, xdut.b)\n") == {"VDA", "a", "xdut.b"}
+
+
+def test_comments_are_left_out():
+    assert bench.probes("* v(xdut.y) in a comment\nlet a = v(vci) ; v(x1.z)\n") == {"vci"}
+
+
+def test_ci_steps_probes_are_ports_of_the_cell():
+    net = (ROOT / "netlist" / "sa_ci_cell.spice").read_text()
+    ports = next(l.split()[2:] for l in net.splitlines() if l.lower().startswith(".subckt sa_ci_cell"))
+    probed = bench.probes((ROOT / "benches" / "ci_steps.sp").read_text())
+    sources = {"VDA", "VDD"}
+    assert {p.upper() for p in probed} - sources <= set(ports)
