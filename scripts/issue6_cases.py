@@ -41,9 +41,11 @@ def case3(corner: str, scale: float, work: Path) -> dict:
     text = text.replace(old, f".param ibias = {nominal * scale:.4g}")
     deck = sim.assemble(text, [ROOT / "netlist" / "sa_ci_cell.spice"], process, temp, vdd)
     d = work / f"case3_{corner}_{scale}"
-    f = sim.parse_figures(sim.run(deck, d, name="ci_steps"), ["step_mv", "tcharge_ns", "treset_ns"])
+    f = sim.parse_figures(sim.run(deck, d, name="ci_steps"),
+                          ["step_mv", "tcharge_ns", "treset_ns", "tci_off_mv", "ia_ua"])
     return {"corner": corner, "scale": scale, "step": sum(f["step_mv"]) / len(f["step_mv"]),
-            "tcharge": max(f["tcharge_ns"]), "treset": max(f["treset_ns"])}
+            "tcharge": max(f["tcharge_ns"]), "treset": max(f["treset_ns"]),
+            "voff": sum(f["tci_off_mv"]) / len(f["tci_off_mv"]), "ia": f["ia_ua"][0]}
 
 
 def main() -> int:
@@ -64,12 +66,14 @@ def main() -> int:
     L += [f"| {r['corner']} | {r['err_mv']:.2f} | {r['err_lsb']:.2f} |" for r in c2]
     L += ["", "## Case 3: CI phase margin, benches/ci_steps.sp on the schematic, planned 15 ns / 35 ns phases", "",
           f"M_ci's bias current nominal (0.3 uA) and 10 % low. Margin = {CI_PHASE_NS:.0f} ns - "
-          "(CLK_CI rise to TCI fall), the worst of 8 steps.", "",
-          "| corner | I_ci | mean step (mV) | CLK_CI rise to TCI fall (ns) | margin (ns) | reset (ns) |",
-          "|---|---|---|---|---|---|"]
+          "(CLK_CI rise to TCI fall), the worst of 8 steps. Step and V_ci at TCI fall: means of 8 steps; "
+          "VDDA mean: the cell's VDDA current over the 8 counted cycles.", "",
+          "| corner | I_ci | mean step (mV) | V_ci at TCI fall (mV) | CLK_CI rise to TCI fall (ns) | margin (ns) "
+          "| reset (ns) | VDDA mean (uA) |",
+          "|---|---|---|---|---|---|---|---|"]
     for r in c3:
-        L.append(f"| {r['corner']} | {r['scale']:.0%} | {r['step']:.3f} | {r['tcharge']:.2f} | "
-                 f"{CI_PHASE_NS - r['tcharge']:.2f} | {r['treset']:.2f} |")
+        L.append(f"| {r['corner']} | {r['scale']:.0%} | {r['step']:.3f} | {r['voff']:.1f} | {r['tcharge']:.2f} | "
+                 f"{CI_PHASE_NS - r['tcharge']:.2f} | {r['treset']:.2f} | {r['ia']:.2f} |")
     out = ROOT / args.out
     out.write_text("\n".join(L) + "\n")
     print("\n".join(L))

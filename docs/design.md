@@ -32,9 +32,8 @@ so a kick on V_ci cannot reopen the charge path within one step.
 
 ### 1.2 Reasoning against the budget sheet
 - Step: 25 mV on V_top = C_ci,node * (V_lsbc + V_os) / C_T. With C_T = 400 fF and C_ci = 37.8 fF
-  (MIM 4.2 x 4.2 um) plus M_ci's C_gs (2.3 fF), V_ci at SW1 off is 236 mV: V_lsbc = 205 mV,
-  V_os = 31 mV (tci_off_mv of ci_steps at tt in the signoff run of runs/signoff-issue2.md;
-  V_lsbc is a bench value).
+  (MIM 4.2 x 4.2 um) plus M_ci's C_gs (2.3 fF), V_ci at SW1 off is 236 mV on the schematic at tt:
+  V_lsbc = 205 mV (a bench value), V_os = 31 mV (runs/issue6_cases.md, case 3 table).
 - M_ci: its source is V_ci, so its current falls as V_ci rises: fast at the start, slow at the
   end, which keeps V_os small. The bench's bias generator is a replica of M_ci with its source on
   VLSBC fed by 0.3 uA: I_ci = 0.3 uA at V_ci = V_lsbc at every corner, so V_os = I_ci t_d / C_ci
@@ -46,8 +45,9 @@ so a kick on V_ci cannot reopen the charge path within one step.
 - SW2: 0.42/0.15 um resets V_ci to within 0.8 mV in 0.86 ns at tt and 1.26 ns at ss, 85 C, 1.62 V
   (runs/issue6_cases.md), against a budget of 15 ns (tau <= 2 ns).
 - CI comparator: stage 1 (auto-zeroed) and stage 2, with sinks of 2 uA and 4 uA from VBN; stage 2
-  carries P2's 2 uA while TASY is low and 4 uA once it fires. Mean VDDA current over the coarse
-  phase: ia_ua of ci_steps (runs/signoff-issue2.md), against a budget of 8 uA. CLK_CI rise to
+  carries P2's 2 uA while TASY is low and 4 uA once it fires: 4 to 6 uA by hand. Mean VDDA current
+  of the cell over the coarse phase: 4.3 uA at tt on the schematic (runs/issue6_cases.md), against
+  a budget of 8 uA. CLK_CI rise to
   TCI fall (charge plus loop delay) is 16.0 ns at tt and 17.2 ns at ss, 85 C, 1.62 V, against a
   budget of 25 + 5 ns.
 - C_az = 63.8 fF, above the 60 fF that row 1's noise budget asks for.
@@ -86,6 +86,15 @@ numerical error at SW1's turn-off edge.
 | spread over 32 steps, V_ref + 0.8 V to V_ref (LSB) | 0.13 | 0.10 | runs/cascode_study.md |
 | spread with M_cas shorted (LSB) | 0.80 | 0.56 | runs/cascode_study.md |
 | CLK_CI rise to TCI fall (ns) | 16.0 | 16.2 | runs/issue6_cases.md |
+
+### 1.6 After extraction
+signoff extracts the drawn cell (layout/sa_ci_cell.tcl, 11.11 x 25.02 um, 41.7 fF of wiring) and
+runs ci_steps on it at all 21 corners (runs/signoff-issue2.md). At tt_27C_1v80 the step grows from
+25.10 mV to 28.56 mV and CLK_CI rise to TCI fall from 16.0 ns to 22.8 ns: the V_ci node gains
+capacitance. In the extracted netlist VCI has 1.87 fF to VSS and 0.49 fF to AZL; AZL, which joins
+VCI in the CI phase, has 2.55 fF to VSS (C_az's bottom plate) and 3.27 fF to AZR beside C_az.
+The V_lsbc trim and the layout-aware sizing pass (architecture 3.6) re-centre the step; the
+plates of C_az may be swapped (bottom plate on AZR), which moves 2.55 fF off the charge node.
 
 ## 2. Rules for blocks not built yet (issue 6)
 These rules come from cases of the second review of the plan; each block's issue builds to them.
