@@ -28,7 +28,7 @@ run before its block exists (runs/issue6_cases.md).
 | case | held for the plan | status | where |
 |---|---|---|---|
 | 1 near the top of the span the coarse phase can end with no coarse code | yes, by the plan's arithmetic: 32 steps of 25 mV from V_ref + 797.5 mV leave V_top = V_ref - 2.5 mV, above a dynamic trip 5 mV below V_ref, so no comparator 'yes' comes; not simulated (the coarse-done latch is not built) | not built yet | rule: docs/design.md section 2 (the latch sets at the end of cycle 32, n_ci = 32); project stretch row top_of_span_coarse_code, printed as not measured |
-| 2 no row tests sampling in the switch's dead zone | yes: the plan's 1/0.15 um gate leaves 18.4 mV (23.6 LSB) at ss_0C_1v62 after 200 ns from 0.6 V to 0.9 V, and 0.00 mV at tt_27C_1v80 (studies/case2_sample_deadzone.sp) | not built yet | rule: docs/design.md section 2 (sample_hold's tracking bench); project stretch row sample_tracking |
+| 2 no row tests sampling in the switch's dead zone | yes: the plan's 1/0.15 um gate leaves 18.4 mV (23.6 LSB) at ss_0C_1v62 after 200 ns from 0.6 V to 0.9 V, and 0.00 mV at tt_27C_1v80 (studies/case2_sample_deadzone.sp). Second check at one point: the resistance implied by the last nanosecond, 215 kOhm, against the plan's 185 kOhm at 0.9 V | not built yet | rule: docs/design.md section 2 (sample_hold's tracking bench); project stretch row sample_tracking |
 | 3 row 3's 100 ns CI phase hides steps that the 35 ns phase cuts | yes for the plan's figures (charge 28 ns + delay 5 ns); not for this sa_ci_cell: with the planned phases and M_ci's current 10 % low, TCI falls 16.7 ns or more before the CI phase ends at tt and at four slow corners (benches/ci_steps.sp) | not built yet (step_timing deck) | rule: docs/design.md section 2 (step_mv from the planned phases); project stretch row step_sigma_slow_corner at ss_85C_1v62 |
 
 ## Listed misses and weaknesses
