@@ -2,10 +2,9 @@
 from __future__ import annotations
 
 import re
-import tomllib
 from pathlib import Path
 
-from . import sim
+from . import netlists, sim
 
 CORNER = re.compile(r"^(tt|ss|ff|sf|fs)_(-?\d+)C_(\d)v(\d\d)$")
 
@@ -32,8 +31,8 @@ def bench_params(bench_text: str) -> dict[str, float]:
 
 
 def sizes(root: Path, cell: str) -> dict[str, float]:
-    data = tomllib.loads((Path(root) / "sizing" / "column_adc.sizes.toml").read_text())
-    return {k: float(v) for k, v in data[cell].items()}
+    """The chosen sizes of one cell, read and checked by the netlist generator's reader."""
+    return netlists.read_sizes(Path(root) / "sizing" / "column_adc.sizes.toml")[cell]
 
 
 def run_bench(root: Path, bench: str, corner: str, workdir: Path, cells: list[str],
