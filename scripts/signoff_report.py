@@ -39,6 +39,12 @@ def main() -> int:
          f"Commit {commit}; command `{args.command}`, on a clean clone with an empty HOME.",
          f"Verdict: {report['verdict']}.", "",
          "Figures: " + ", ".join(f"{k} = {v:.5g}" for k, v in sorted(report["figures"].items())), "",
+         "## Checks", "", "| check | status | items passed | passed items |", "|---|---|---|---|"]
+    for name, chk in report["checks"].items():
+        items = chk.get("items", [])
+        ok = [i["name"] for i in items if i.get("status") == "pass"]
+        L.append(f"| {name} | {chk['status']} | {len(ok)} of {len(items)} | {', '.join(ok) or '-'} |")
+    L += ["",
          "## ci_steps on the extracted sa_ci_cell, per corner", "",
          "Means over the 8 steps, but spread and worst step time. Step time = V_ci reset time + "
          "CLK_CI rise to TCI fall.", "",
