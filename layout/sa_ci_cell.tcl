@@ -1,28 +1,4 @@
-# layout/sa_ci_cell.tcl: the layout of sa_ci_cell (netlist/sa_ci_cell.spice), sky130A.
-# Run by `make layout` from build/mag:
-#   CELL=sa_ci_cell ROOT=<project> magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/sa_ci_cell.tcl
-# Writes $ROOT/build/gds/sa_ci_cell.gds. Sizes come from layout/params.tcl; devices
-# come from the kit's generators and are placed by their drawn bounding boxes.
-#
-# The log (build/mag/sa_ci_cell.log) gets PLAN (x plan), Y (row heights), MCAS_GAP and SIZE.
-#
-# Floorplan, bottom to top:
-#   logic      VSS rail; 8 nfets; 3 met1 tracks; 8 pfets in an n-well on VDDD; VDDD rail
-#   comparator in a closed p-tap ring on VSS: N2 N1 (VBN); P2 P1 in an n-well on VDDA
-#              inside a closed n-tap ring; SAZ SL SC beside it; a routing channel;
-#              C_az (MIM) on top
-#   charge path MCAS SW1 MCI SW2 in one row; p-tap strip and VSS rail at the top edge
-# Vertical met2 lines: TCI at the left edge (logic to SW1 and the TCI pin); CLKB and
-# VCI right of C_az, with a VSS shield between them; CLKD and TASY between logic and
-# comparator. Pins: VDDA VDDD VSS VBN on the left edge, VLSBC CLK_CI on the right,
-# VTOP VCI TCI VCAS VBIAS on the top edge.
-#
-# Planted-fault hooks (tests/faults):
-#   open SW2: the met1 strap marked "fault hook: SW2 drain to VCI" is the only wire
-#   from XSW2's drain to the VCI net; tests/faults/open_sw2.patch deletes it.
-#   short M_cas: mcas_gap (printed to the log as MCAS_GAP x1 y1 x2 y2, um) spans the
-#   channel of XMCAS from its drain pad (VTOP) to its source pad (X) at mid-height;
-#   no other met1 lies within 0.14 um of it. `rect m1 {*}$mcas_gap` shorts VTOP to X.
+# Magic layout of sa_ci_cell (sizes from layout/params.tcl)
 
 set ROOT $::env(ROOT)
 set CELL sa_ci_cell
@@ -403,7 +379,7 @@ hw m1 $ycpc [X $D(XMCAS) s] [X $D(XSW1) d] 0.23
 hw m1 $ycpc [X $D(XSW1) s] [X $D(XMCI) d] 0.23
 # fault hook: SW2 drain to VCI (the only wire from XSW2's drain to the VCI net)
 hw m1 $ycpc [X $D(XMCI) s] [X $D(XSW2) d] 0.23
-# the met1-free box across MCAS's channel, from the VTOP via's met1 to the X pad
+# met1-free box across MCAS's channel (VTOP via to the X pad), where a planted short can go
 set mcas_gap [list [lay::snap [expr {[X $D(XMCAS) d] + 0.13}]] [lay::snap [expr {$ycpc - 0.1}]] \
                    [lay::snap [expr {[X $D(XMCAS) s] - 0.115}]] [lay::snap [expr {$ycpc + 0.1}]]]
 puts "MCAS_GAP $mcas_gap"

@@ -1,10 +1,4 @@
-"""Cascode study (design review R12): the CI step on V_top over the whole span, on the
-schematic of sa_ci_cell, with M_cas in place and with M_cas drain shorted to source.
-
-Runs benches/ci_steps.sp stretched to 32 steps (V_top from V_ref + 0.8 V down to about V_ref)
-at tt_27C_1v80 and ss_0C_1v62, for both variants, and writes runs/cascode_study.md.
-Usage: python3 scripts/cascode_study.py [--jobs N] [--out runs/cascode_study.md]
-"""
+"""Cascode study: the CI step against V_top over the whole span, with M_cas and with it shorted."""
 from __future__ import annotations
 
 import argparse
@@ -27,16 +21,11 @@ MCAS = "XMCAS VTOP VCAS X VSS"
 CLOCK = "PULSE(0 {vdd} 15n 0.2n 0.2n 34.8n 50n)"
 
 
-def stretched_bench(late_clock: bool = False, tstep: str = "0.01n") -> str:
-    text = (ROOT / "benches" / "ci_steps.sp").read_text()
-    subs = [("let nst = 8", f"let nst = {STEPS}"), ("tran 0.01n 600n", f"tran {tstep} {200 + 50 * STEPS}n")]
+def stretched_bench(late_clock: bool = False) -> str:
+    text = bench.stretched((ROOT / "benches" / "ci_steps.sp").read_text(), STEPS)
     if late_clock:
         # CLK_CI held low through the sample phase; its first rise at 215 ns, as in the plan's table
-        subs.append((CLOCK, CLOCK.replace("15n", "215n", 1)))
-    for old, new in subs:
-        if text.count(old) != 1:
-            raise SystemExit(f"benches/ci_steps.sp: expected one '{old}'")
-        text = text.replace(old, new)
+        text = bench.replace_once(text, CLOCK, CLOCK.replace("15n", "215n", 1))
     return text
 
 
@@ -58,14 +47,14 @@ def one(corner: str, variant: str, work: Path) -> dict:
     d = work / f"{corner}_{variant}"
     d.mkdir(parents=True, exist_ok=True)
     net = shorted_netlist(d) if variant == "shorted" else ROOT / "netlist" / "sa_ci_cell.spice"
-    deck = sim.assemble(stretched_bench(variant == "late_clock", "0.05n" if variant == "tstep_0.05n" else "0.01n"), [net], process, temp, vdd)
+    deck = sim.assemble(stretched_bench(variant == "late_clock"), [net], process, temp, vdd)
     out = sim.run(deck, d, name="ci_steps32", timeout_s=1800)
-    f = sim.parse_figures(out, ["step_mv", "spread_lsb"])
+    f = sim.parse_figures(out, ["each_step_mv", "spread_lsb"])
     vt = [f[f"vtop_{k}"][0] for k in range(STEPS + 1)]
-    if len(f["step_mv"]) != STEPS:
-        raise SystemExit(f"{corner} {variant}: {len(f['step_mv'])} steps printed, not {STEPS}")
-    return {"corner": corner, "variant": variant, "steps": f["step_mv"], "vtop": vt,
-            "spread": (max(f["step_mv"]) - min(f["step_mv"])) / (LSB * 1000)}
+    if len(f["each_step_mv"]) != STEPS:
+        raise SystemExit(f"{corner} {variant}: {len(f['each_step_mv'])} steps printed, not {STEPS}")
+    return {"corner": corner, "variant": variant, "steps": f["each_step_mv"], "vtop": vt,
+            "spread": (max(f["each_step_mv"]) - min(f["each_step_mv"])) / (LSB * 1000)}
 
 
 def main() -> int:
@@ -75,7 +64,7 @@ def main() -> int:
     ap.add_argument("--work", default="build/study/cascode")
     args = ap.parse_args()
     work = ROOT / args.work
-    jobs = [(c, v) for c in CORNERS for v in ("cascode", "shorted", "late_clock", "tstep_0.05n")]
+    jobs = [(c, v) for c in CORNERS for v in ("cascode", "shorted", "late_clock")]
     with ThreadPoolExecutor(args.jobs) as ex:
         res = list(ex.map(lambda cv: one(cv[0], cv[1], work), jobs))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -88,8 +77,7 @@ def main() -> int:
          f"Deck: benches/ci_steps.sp with {STEPS} steps, on netlist/sa_ci_cell.spice (schematic), "
          "models from the kit's combined library; 'shorted' adds `VSHORT VTOP X 0` (M_cas drain to source); "
          "'late_clock' keeps the cascode but holds CLK_CI low through the 200 ns sample phase (first rise at 215 ns) "
-         "instead of running it from t = 0; 'tstep_0.05n' is the cascode variant with the transient's "
-         "maximum step 0.05 ns instead of 0.01 ns (numerical error).",
+         "instead of running it from t = 0.",
          "Step k = VTOP(end of cycle k-1) - VTOP(end of cycle k); spread = (max - min) over the 32 steps / LSB, "
          "1 LSB = 0.78125 mV.", "",
          "| corner | variant | first step (mV) | mean of steps 2 to 32 (mV) | last step (mV) | V_top at start, end (V) | spread (LSB) |",

@@ -1,9 +1,4 @@
-"""A short report of one `signoff run`: commit, verdict, check lines, and the ci_steps figures
-per corner read from the run's own logs (build/signoff/column_adc/spec/ci_steps/CORNER/run.log).
-
-Usage: python3 scripts/signoff_report.py OUTPUT.md [--root PROJECT] [--out-of-tree-note TEXT]
-The project root is the tree that signoff ran in; its commit is read there.
-"""
+"""Short report of one signoff run: checks, ci_steps per corner, and its mismatch samples."""
 from __future__ import annotations
 
 import argparse
@@ -15,10 +10,64 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(HERE / "src"))
 
-from sizer import sim  # noqa: E402
-from sizer.equations import LSB  # noqa: E402
+from sizer import samples, sim  # noqa: E402
+from sizer.equations import LSB, nfet_vth_sigma  # noqa: E402
 
-NAMES = ["step_mv", "spread_lsb", "step_ns", "treset_ns", "tcharge_ns", "tci_off_mv", "ia_ua", "id_ua"]
+NAMES = ["each_step_mv", "step_mv", "spread_lsb", "step_ns", "treset_ns", "tcharge_ns", "tci_off_mv",
+         "ia_ua", "id_ua"]
+STEPS = 8
+MC_CORNER = "tt_27C_1v80"
+REPLICAS = 100
+
+
+def mean(values: list[float]) -> float:
+    return sum(values) / len(values)
+
+
+def corner_table(bench: Path) -> list[str]:
+    corners = [c for c in sorted(bench.iterdir()) if "_sample_" not in c.name and (c / "run.log").is_file()]
+    if not corners:
+        raise SystemExit(f"{bench}: no run logs")
+    L = ["## ci_steps on the extracted sa_ci_cell, per corner", "",
+         f"Means over the {STEPS} steps, but spread and worst step time. Step time = V_ci reset time + "
+         "CLK_CI rise to TCI fall.", "",
+         "| corner | step (mV) | spread (LSB) | worst step time (ns) | reset (ns) | V_ci at TCI fall (mV) "
+         "| VDDA (uA) | VDDD (uA) |", "|---|---|---|---|---|---|---|---|"]
+    for c in corners:
+        f = sim.parse_figures((c / "run.log").read_text(), NAMES)
+        steps = f["each_step_mv"]
+        if len(steps) != STEPS:
+            raise SystemExit(f"{c}: {len(steps)} steps, not {STEPS}")
+        spread = (max(steps) - min(steps)) / (LSB * 1000)
+        L.append(f"| {c.name} | {f['step_mv'][0]:.3f} | {spread:.4f} | {max(f['step_ns']):.2f} | "
+                 f"{max(f['treset_ns']):.2f} | {mean(f['tci_off_mv']):.1f} | {f['ia_ua'][0]:.2f} | {f['id_ua'][0]:.2f} |")
+    return L
+
+
+def mismatch_table(bench: Path) -> list[str]:
+    logs = samples.sample_logs(bench, MC_CORNER)
+    step = samples.summary(samples.per_sample(logs, "step_mv"))
+    vbias = samples.summary(samples.per_sample(logs, "vbias_mv"))
+    vbn = samples.summary(samples.per_sample(logs, "vbn_mv"))
+    voff = samples.summary(samples.per_sample(logs, "tci_off_mv", mean))
+    charge = samples.summary(samples.per_sample(logs, "tcharge_ns", max))
+    hand = nfet_vth_sigma(0.42, 1.0, REPLICAS) * 1000
+    device = nfet_vth_sigma(0.42, 1.0) * 1000
+    return ["", f"## ci_steps under mismatch, {step.count} samples at {MC_CORNER}", "",
+            "Sigma is the sample standard deviation (n - 1), as signoff takes it. V_ci at SW1-off and the "
+            "step are means over the 8 steps of a sample; the charge time is the longest of them. "
+            f"The bias lines come from banks of {REPLICAS} replicas (0.42/1 um each). Hand figure of a bank: "
+            f"the kit's threshold sigma of one 0.42/1 um nfet_01v8, {device:.2f} mV, over "
+            f"sqrt({REPLICAS}).", "",
+            "| figure | mean | sigma | sigma / mean | min | max | hand sigma |", "|---|---|---|---|---|---|---|",
+            f"| step (mV) | {step.mean:.3f} | {step.sigma:.3f} | {step.relative:.2%} | {step.low:.3f} | {step.high:.3f} | - |",
+            f"| V_ci at SW1-off (mV) | {voff.mean:.2f} | {voff.sigma:.2f} | - | {voff.low:.2f} | {voff.high:.2f} | - |",
+            f"| VBIAS (mV) | {vbias.mean:.2f} | {vbias.sigma:.3f} | - | {vbias.low:.2f} | {vbias.high:.2f} | {hand:.3f} |",
+            f"| VBN (mV) | {vbn.mean:.2f} | {vbn.sigma:.3f} | - | {vbn.low:.2f} | {vbn.high:.2f} | {hand:.3f} |",
+            f"| longest charge time (ns) | {charge.mean:.2f} | {charge.sigma:.2f} | - | {charge.low:.2f} | {charge.high:.2f} | - |",
+            "", f"Sigma of VBIAS over sigma of V_ci at SW1-off: {vbias.sigma / voff.sigma:.3f}; "
+            f"of VBN: {vbn.sigma / voff.sigma:.3f}. Bank against one column device: "
+            f"{vbias.sigma / device:.3f} (VBIAS), {vbn.sigma / device:.3f} (VBN)."]
 
 
 def main() -> int:
@@ -32,32 +81,17 @@ def main() -> int:
     report = json.loads((run / "report.json").read_text())
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                             text=True).stdout.strip()
-    corners = [c for c in sorted((run / "spec" / "ci_steps").iterdir()) if (c / "run.log").is_file()]
-    if not corners:
-        raise SystemExit(f"{run}/spec/ci_steps: no run logs")
     L = ["# signoff run: generated by scripts/signoff_report.py; do not edit.", "",
-         f"Commit {commit}; command `{args.command}`, on a clean clone with an empty HOME.",
+         f"Commit {commit}; command `{args.command}`.",
          f"Verdict: {report['verdict']}.", "",
          "Figures: " + ", ".join(f"{k} = {v:.5g}" for k, v in sorted(report["figures"].items())), "",
          "## Checks", "", "| check | status | items passed | passed items |", "|---|---|---|---|"]
-    for name, chk in report["checks"].items():
-        items = chk.get("items", [])
-        ok = [i["name"] for i in items if i.get("status") == "pass"]
-        L.append(f"| {name} | {chk['status']} | {len(ok)} of {len(items)} | {', '.join(ok) or '-'} |")
-    L += ["",
-         "## ci_steps on the extracted sa_ci_cell, per corner", "",
-         "Means over the 8 steps, but spread and worst step time. Step time = V_ci reset time + "
-         "CLK_CI rise to TCI fall.", "",
-         "| corner | step (mV) | spread (LSB) | worst step time (ns) | reset (ns) | V_ci at TCI fall (mV) "
-         "| VDDA (uA) | VDDD (uA) |", "|---|---|---|---|---|---|---|---|"]
-    for c in corners:
-        f = sim.parse_figures((c / "run.log").read_text(), NAMES)
-        if len(f["step_mv"]) != 8:
-            raise SystemExit(f"{c}: {len(f['step_mv'])} steps, not 8")
-        mean = lambda k: sum(f[k]) / len(f[k])  # noqa: E731
-        spread = (max(f["step_mv"]) - min(f["step_mv"])) / (LSB * 1000)
-        L.append(f"| {c.name} | {mean('step_mv'):.3f} | {spread:.4f} | {max(f['step_ns']):.2f} | "
-                 f"{max(f['treset_ns']):.2f} | {mean('tci_off_mv'):.1f} | {f['ia_ua'][0]:.2f} | {f['id_ua'][0]:.2f} |")
+    for name, check in report["checks"].items():
+        items = check.get("items", [])
+        passed = [i["name"] for i in items if i.get("status") == "pass"]
+        L.append(f"| {name} | {check['status']} | {len(passed)} of {len(items)} | {', '.join(passed) or '-'} |")
+    bench = run / "spec" / "ci_steps"
+    L += [""] + corner_table(bench) + mismatch_table(bench)
     Path(args.output).write_text("\n".join(L) + "\n")
     print("\n".join(L))
     return 0

@@ -1,14 +1,4 @@
-* sa_ci_cell: the self-adaptive charge-injection cell of the column slice (template).
-* Parameters in braces come from sizing/column_adc.sizes.toml, section [sa_ci_cell];
-* `make netlists` writes the numeric netlist/sa_ci_cell.spice from this file.
-*
-* Charge path: VTOP -> M_cas (gate VCAS) -> X -> SW1 (gate TCI) -> Y -> M_ci (gate VBIAS) -> VCI.
-* SW1 sits behind the cascode, so its charge does not follow V_top. C_ci is not in this cell:
-* it hangs on the pin VCI (cap_array). SW2 resets VCI while CLK_CI is low.
-* CI comparator: C_az's left plate AZL takes VLSBC in the reset phase and VCI in the CI phase;
-* stage 1 (P1, N1) auto-zeroes through SAZ in every reset phase; stage 2 (P2, N2) is skewed low
-* (N2 wider than N1) so that TASY rests low and rises when VCI passes VLSBC.
-* T_ci latch: F = CLK_CI & (TASY | F); TCI = CLK_CI & !F (set by CLK_CI, reset by TASY).
+* sa_ci_cell: the self-adaptive charge-injection cell
 .subckt sa_ci_cell VDDA VDDD VSS VTOP VCI TCI VCAS VBIAS VLSBC VBN CLK_CI
 * charge path
 XMCAS VTOP VCAS X VSS sky130_fd_pr__nfet_01v8 w={mcas_w} l={mcas_l}
@@ -26,7 +16,7 @@ XSAZ O1 CLKB AZR VSS sky130_fd_pr__nfet_01v8 w={saz_w} l={saz_l}
 * stage 2
 XP2 TASY O1 VDDA VDDA sky130_fd_pr__pfet_01v8 w={p2_w} l={p2_l}
 XN2 TASY VBN VSS VSS sky130_fd_pr__nfet_01v8 w={n2_w} l={n2_l}
-* clock inverters: CLKB = !CLK_CI, CLKD = CLK_CI delayed (C_az's VCI switch closes after SAZ opens)
+* clock inverters: CLKB = !CLK_CI, CLKD = CLK_CI delayed
 XI1P CLKB CLK_CI VDDD VDDD sky130_fd_pr__pfet_01v8 w={lgp_w} l={lg_l}
 XI1N CLKB CLK_CI VSS VSS sky130_fd_pr__nfet_01v8 w={lgn_w} l={lg_l}
 XI2P CLKD CLKB VDDD VDDD sky130_fd_pr__pfet_01v8 w={lgp_w} l={lg_l}

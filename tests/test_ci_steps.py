@@ -1,12 +1,4 @@
-"""One short ngspice run of benches/ci_steps.sp at tt, 27 C, 1.80 V on the schematic, and the
-first hand-calculation check: each step on V_top against C_ci * (V_lsbc + V_os) / C_T, with
-V_lsbc + V_os read as V_ci when TCI falls in the same run.
-
-C_ci here is the capacitance on the V_ci node by hand: the MIM (2 fF/um2 * (w + 0.15)^2) plus
-M_ci's gate-source capacitance in saturation, 2/3 W L Cox. The other parasitics (junctions, the
-C_az path, the charge of nodes X and Y) are left out; they make the simulated step some 5 %
-larger. A tolerance of 10 % catches a factor of 2 and a swapped sign.
-"""
+"""benches/ci_steps.sp at tt_27C_1v80 on the schematic, against the step's hand calculation."""
 from pathlib import Path
 
 import pytest
@@ -14,7 +6,7 @@ import pytest
 from sizer import bench, equations as eq
 
 ROOT = Path(__file__).resolve().parents[1]
-NAMES = ["step_mv", "tci_off_mv", "step_ns", "spread_lsb"]
+NAMES = ["each_step_mv", "step_mv", "tci_off_mv", "step_ns", "spread_lsb", "vbias_mv", "vbn_mv"]
 
 
 @pytest.fixture(scope="module")
@@ -24,17 +16,26 @@ def tt_run(tmp_path_factory):
 
 
 def test_eight_steps_printed(tt_run):
-    assert len(tt_run["step_mv"]) == 8
+    assert len(tt_run["each_step_mv"]) == 8
     assert len(tt_run["step_ns"]) == 8
     assert len(tt_run["tci_off_mv"]) == 8
 
 
+def test_step_mv_is_the_mean_step_printed_once(tt_run):
+    # signoff's sigma/mean statistic needs one value a sample
+    steps = tt_run["each_step_mv"]
+    assert tt_run["step_mv"] == [pytest.approx(sum(steps) / len(steps), abs=2e-4)]
+
+
+# C_ci by hand is the MIM plus M_ci's C_gs in saturation. Junctions, the C_az path and the charge
+# of X and Y are left out and make the simulated step some 5 % larger, so 10 % catches a factor
+# of 2 or a swapped sign.
 def test_step_against_hand_calculation(tt_run):
     p = bench.bench_params((ROOT / "benches" / "ci_steps.sp").read_text())
     s = bench.sizes(ROOT, "sa_ci_cell")
     c_t = eq.mim_cap(p["cap_ct"], p["cap_ct"])
     c_ci = eq.mim_cap(p["cap_cci"], p["cap_cci"]) + eq.cgs_sat(s["mci_w"], s["mci_l"])
-    for step_mv, off_mv in zip(tt_run["step_mv"], tt_run["tci_off_mv"]):
+    for step_mv, off_mv in zip(tt_run["each_step_mv"], tt_run["tci_off_mv"]):
         # V_ci when SW1 opens lies above V_lsbc by the overshoot V_os > 0
         assert off_mv / 1000 > p["vlsbc"]
         hand = eq.step_on_vtop(c_ci, off_mv / 1000, c_t) * 1000
@@ -42,8 +43,38 @@ def test_step_against_hand_calculation(tt_run):
 
 
 def test_spread_is_max_minus_min(tt_run):
-    st = tt_run["step_mv"]
-    assert tt_run["spread_lsb"][0] == pytest.approx((max(st) - min(st)) / (eq.LSB * 1000), abs=2e-4)
+    steps = tt_run["each_step_mv"]
+    assert tt_run["spread_lsb"][0] == pytest.approx((max(steps) - min(steps)) / (eq.LSB * 1000), abs=2e-4)
+
+
+def test_bias_lines_are_printed_once(tt_run):
+    assert len(tt_run["vbias_mv"]) == len(tt_run["vbn_mv"]) == 1
+    # VBIAS sits a gate-source voltage of M_ci's replica above VLSBC
+    assert 0.205e3 + 500 < tt_run["vbias_mv"][0] < 0.205e3 + 900
+
+
+def test_stretched_deck():
+    text = (ROOT / "benches" / "ci_steps.sp").read_text()
+    long = bench.stretched(text, 32)
+    assert "let steps = 32" in long and "let steps = 8" not in long
+    assert "tran 0.01n 1800n 0 0.1n" in long
+    assert long.count("from=200n to=1800n") == 2
+
+
+@pytest.mark.parametrize("text, steps", [("let steps = 8\ntran 0.01n 600n\n", 32),
+                                         ("tran 0.01n 600n\nfrom=200n to=600n\n", 32),
+                                         ("let steps = 8\nfrom=200n to=600n\n", 32),
+                                         ("let steps = 8\ntran 0.01n 600n\nfrom=200n to=600n\n", 0)])
+def test_stretch_of_a_garbled_deck_fails(text, steps):
+    with pytest.raises(Exception):
+        bench.stretched(text, steps)
+
+
+def test_replace_once_fails_on_none_or_two():
+    assert bench.replace_once("a b", "a", "c") == "c b"
+    for text in ("b", "a a"):
+        with pytest.raises(Exception, match="expected one"):
+            bench.replace_once(text, "a", "c")
 
 
 def test_bench_params_suffixes():

@@ -26,3 +26,16 @@ def test_bad_sizes_fail(args):
         eq.mim_cap(*args)
     with pytest.raises(ValueError):
         eq.cgs_sat(*args)
+
+
+def test_nfet_vth_sigma_by_hand():
+    # 3.356 mV * 1.056 * 1.5483 * 1.1323 / sqrt(0.42) = 9.59 mV: the 9.6 mV of M_ci at review
+    assert eq.nfet_vth_sigma(0.42, 1.0) == pytest.approx(9.59e-3, rel=2e-3)
+    assert eq.nfet_vth_sigma(0.42, 1.0, repeats=100) == pytest.approx(eq.nfet_vth_sigma(0.42, 1.0) / 10)
+    assert eq.nfet_vth_sigma(0.84, 1.0) < eq.nfet_vth_sigma(0.42, 1.0)
+
+
+@pytest.mark.parametrize("args", [(0, 1, 1), (0.42, -1, 1), (0.42, 1, 0)])
+def test_nfet_vth_sigma_of_no_device_fails(args):
+    with pytest.raises(ValueError):
+        eq.nfet_vth_sigma(*args)

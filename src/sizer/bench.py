@@ -1,4 +1,4 @@
-"""Run one bench deck at one corner on the schematic netlists (the first issue's runner)."""
+"""Run one bench deck at one corner on the schematic netlists."""
 from __future__ import annotations
 
 import re
@@ -68,3 +68,30 @@ def inner_probes(bench_text: str) -> list[str]:
     """Probes of nets inside an instance (x1.n): under a layout fault signoff reaches only
     nets labelled in the top cell, so a row's deck must probe none (design review R1)."""
     return sorted(p for p in probes(bench_text) if "." in p or ":" in p)
+
+
+def replace_once(text: str, old: str, new: str, where: str = "deck") -> str:
+    """Replace a line of a deck that must occur exactly once."""
+    count = text.count(old)
+    if count != 1:
+        raise sim.SimError(f"{where}: expected one '{old}', found {count}")
+    return text.replace(old, new)
+
+
+TRAN = re.compile(r"^tran (\S+) (\d+)n(.*)$", re.MULTILINE)
+
+
+def stretched(text: str, steps: int, where: str = "benches/ci_steps.sp") -> str:
+    """ci_steps run for `steps` CI steps instead of 8: the loop count, the transient's stop
+    time and the current window follow."""
+    if steps < 1:
+        raise sim.SimError(f"{where}: {steps} steps")
+    stop = 200 + 50 * steps
+    text = replace_once(text, "let steps = 8", f"let steps = {steps}", where)
+    found = TRAN.findall(text)
+    if len(found) != 1:
+        raise sim.SimError(f"{where}: expected one tran line, found {len(found)}")
+    text = TRAN.sub(lambda m: f"tran {m.group(1)} {stop}n{m.group(3)}", text)
+    if "from=200n to=600n" not in text:
+        raise sim.SimError(f"{where}: no current window 'from=200n to=600n'")
+    return text.replace("from=200n to=600n", f"from=200n to={stop}n")

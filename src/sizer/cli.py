@@ -1,4 +1,4 @@
-"""Command line: `sizer netlists` (more commands come with later issues)."""
+"""Command line of the sizing tool."""
 from __future__ import annotations
 
 import argparse

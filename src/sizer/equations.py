@@ -1,9 +1,7 @@
-"""The block's equations, by hand (architecture 1.1 and 1.4). Units: F, V, m, s.
-
-This first part holds what the first hand-calculation check needs; the rest of the
-equations module (overshoot, kT/C, weights, first-cut sizing) comes with its own issue.
-"""
+"""The block's equations, by hand. Units: F, V, um for sizes."""
 from __future__ import annotations
+
+import math
 
 EPS0 = 8.8541878128e-12
 # sky130_fd_pr__cap_mim_m3_1 (models_capacitors.spice): C = ca * (w + dw) * (l + dw),
@@ -37,3 +35,16 @@ def step_on_vtop(c_ci: float, v_ci_off: float, c_t: float) -> float:
     if c_t <= 0 or c_ci <= 0:
         raise ValueError("capacitances must be positive")
     return c_ci * v_ci_off / c_t
+
+
+# nfet_01v8 threshold mismatch (models_fet.spice, models_global.spice): the kit draws
+# sw_mm_vth0 / sqrt(l w) and scales it by its three geometry factors.
+NFET_MM_VTH0 = 3.356e-3  # V um
+
+
+def nfet_vth_sigma(w_um: float, l_um: float, repeats: int = 1) -> float:
+    """Sigma of the threshold of one nfet_01v8 of w/l um, or of the mean of `repeats` of them."""
+    if w_um <= 0 or l_um <= 0 or repeats < 1:
+        raise ValueError(f"nfet {w_um}/{l_um} um x {repeats} is not a device")
+    shape = (0.008 * 8 / l_um + 0.992) * (0.035 * 7 / w_um + 0.965) * (0.001 * 56 / (w_um * l_um) + 0.999)
+    return NFET_MM_VTH0 * shape / math.sqrt(w_um * l_um * repeats)

@@ -1,8 +1,4 @@
-"""Plain ngspice runs: the kit's model header, deck assembly, one batch run, figure parsing.
-
-This is the small runner of the first issue; the corner workers (one `ngspice -p` per corner,
-models loaded once) replace it for sizing runs in a later issue.
-"""
+"""Plain ngspice runs: the kit's model header, deck assembly, one batch run, figure parsing."""
 from __future__ import annotations
 
 import math
