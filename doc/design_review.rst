@@ -125,7 +125,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - Measure it on the schematic as soon as the cell exists. The design is never made weaker;
        if a design that meets row 1 hides the short, the fault stays a listed miss (W1).
      - runs/cascode_study.md: 32 steps over the span, spread 0.13 LSB at tt_27C_1v80 and
-       0.10 LSB at ss_0C_1v62 with M_cas, 0.80 and 0.56 LSB with M_cas shorted.
+       0.10 LSB at ss_0C_1v62 with M_cas, 0.81 and 0.56 LSB with M_cas shorted.
      - covered on the cell; see W1
    * - R13 row 3 is set by M_ci's current mismatch through the overshoot
      - 40 samples at tt_27C_1v80 on the extracted cell: step sigma/mean 2.3 % with one bias
@@ -198,7 +198,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - Binding project row step_sigma_slow_corner at ss_85C_1v62, 40 samples.
      - open (pending)
    * - W1 the planted cascode short may not break row 1
-     - The short raises the 32-step spread of the schematic cell from 0.13 to 0.80 LSB at tt and
+     - The short raises the 32-step spread of the schematic cell from 0.13 to 0.81 LSB at tt and
        from 0.10 to 0.56 LSB at ss_0C_1v62 (runs/cascode_study.md), under row 1's 1.0 LSB.
      - high
      - None yet. The design is not made weaker to catch it. If row 1 passes with the fault on

@@ -24,22 +24,27 @@ def mean(values: list[float]) -> float:
     return sum(values) / len(values)
 
 
-def corner_table(bench: Path) -> list[str]:
-    corners = [c for c in sorted(bench.iterdir()) if "_sample_" not in c.name and (c / "run.log").is_file()]
-    if not corners:
+def corner_logs(bench: Path) -> list[tuple[str, Path]]:
+    """(corner, run.log) of every nominal run of a bench in a signoff run."""
+    logs = [(c.name, c / "run.log") for c in sorted(bench.iterdir())
+            if "_sample_" not in c.name and (c / "run.log").is_file()]
+    if not logs:
         raise SystemExit(f"{bench}: no run logs")
-    L = ["## ci_steps on the extracted sa_ci_cell, per corner", "",
-         f"Means over the {STEPS} steps, but spread and worst step time. Step time = V_ci reset time + "
+    return logs
+
+
+def corner_table(logs: list[tuple[str, Path]]) -> list[str]:
+    L = [f"Means over the {STEPS} steps, but spread and worst step time. Step time = V_ci reset time + "
          "CLK_CI rise to TCI fall.", "",
          "| corner | step (mV) | spread (LSB) | worst step time (ns) | reset (ns) | V_ci at TCI fall (mV) "
          "| VDDA (uA) | VDDD (uA) |", "|---|---|---|---|---|---|---|---|"]
-    for c in corners:
-        f = sim.parse_figures((c / "run.log").read_text(), NAMES)
+    for corner, log in logs:
+        f = sim.parse_figures(log.read_text(), NAMES)
         steps = f["each_step_mv"]
         if len(steps) != STEPS:
-            raise SystemExit(f"{c}: {len(steps)} steps, not {STEPS}")
+            raise SystemExit(f"{log}: {len(steps)} steps, not {STEPS}")
         spread = (max(steps) - min(steps)) / (LSB * 1000)
-        L.append(f"| {c.name} | {f['step_mv'][0]:.3f} | {spread:.4f} | {max(f['step_ns']):.2f} | "
+        L.append(f"| {corner} | {f['step_mv'][0]:.3f} | {spread:.4f} | {max(f['step_ns']):.2f} | "
                  f"{max(f['treset_ns']):.2f} | {mean(f['tci_off_mv']):.1f} | {f['ia_ua'][0]:.2f} | {f['id_ua'][0]:.2f} |")
     return L
 
@@ -91,7 +96,8 @@ def main() -> int:
         passed = [i["name"] for i in items if i.get("status") == "pass"]
         L.append(f"| {name} | {check['status']} | {len(passed)} of {len(items)} | {', '.join(passed) or '-'} |")
     bench = run / "spec" / "ci_steps"
-    L += [""] + corner_table(bench) + mismatch_table(bench)
+    L += ["", "## ci_steps on the extracted sa_ci_cell, per corner", ""]
+    L += corner_table(corner_logs(bench)) + mismatch_table(bench)
     Path(args.output).write_text("\n".join(L) + "\n")
     print("\n".join(L))
     return 0

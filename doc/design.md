@@ -1,15 +1,24 @@
 # Design of the column slice
 
-What is designed so far, with its sizes and reasoning. The plan is the project's architecture
-page ("Architecture: the column slice and its sizing tool"); its budget sheet is section 1.4.
-Figures name the run that made them.
+The column slice converts in two steps. A self-adaptive charge-injection cell takes up to 32
+equal charges from the sampled input (the coarse code), and a single-slope ramp on the capacitor
+array finds the rest (the fine code). So far the charge-injection cell, sa_ci_cell, is drawn and
+signed off on its own; the other blocks follow the plan ("Architecture: the column slice and its
+sizing tool", whose budget sheet is section 1.4). Figures name the run that made them, and the
+review table (doc/design_review.rst) follows every finding to its test or run.
 
-## 1. sa_ci_cell: first cut (issue 2)
+## 1. sa_ci_cell: first cut
 
 ### 1.1 Circuit
 Schematic: templates/sa_ci_cell.spice; sizes: sizing/column_adc.sizes.toml, section [sa_ci_cell].
 Ports: VDDA VDDD VSS VTOP VCI TCI VCAS VBIAS VLSBC VBN CLK_CI.
 C_ci is not in the cell: it hangs on VCI (cap_array, or a MIM in a bench).
+
+The charge path runs from VTOP through M_cas (gate VCAS) to X, through SW1 (gate TCI) to Y, and
+through M_ci (gate VBIAS) to VCI. SW1 sits behind the cascode, so its charge does not follow
+V_top. C_az's left plate AZL takes VLSBC in the reset phase and VCI in the CI phase. Stage 1 of
+the CI comparator (P1, N1) is auto-zeroed through SAZ in every reset phase. Stage 2 (P2, N2) is
+skewed low, with N2 wider than N1, so that TASY rests low and rises when VCI passes VLSBC.
 
 | device | W/L (um) | role |
 |---|---|---|
@@ -33,23 +42,24 @@ so a kick on V_ci cannot reopen the charge path within one step.
 ### 1.2 Reasoning against the budget sheet
 - Step: 25 mV on V_top = C_ci,node * (V_lsbc + V_os) / C_T. With C_T = 400 fF and C_ci = 37.8 fF
   (MIM 4.2 x 4.2 um) plus M_ci's C_gs (2.3 fF), V_ci at SW1 off is 236 mV on the schematic at tt:
-  V_lsbc = 205 mV (a bench value), V_os = 31 mV (runs/issue6_cases.md, case 3 table).
+  V_lsbc = 205 mV (a bench value), V_os = 31 mV (runs/review_cases.md, case 3 table).
 - M_ci: its source is V_ci, so its current falls as V_ci rises: fast at the start, slow at the
-  end, which keeps V_os small. The bench's bias generator is a replica of M_ci with its source on
-  VLSBC fed by 0.3 uA: I_ci = 0.3 uA at V_ci = V_lsbc at every corner, so V_os = I_ci t_d / C_ci
-  holds over corners (t_d = V_os C_ci / I_ci = 4.1 ns by hand). L = 1 um keeps the drain (Y) dependence small; a longer
-  L adds gate capacitance to the V_ci node (2/3 W L Cox = 2.3 fF now).
+  end, which keeps V_os small. The bench's bias generator holds replicas of M_ci with their
+  sources on VLSBC at 0.3 uA each: I_ci = 0.3 uA at V_ci = V_lsbc at every corner, so
+  V_os = I_ci t_d / C_ci holds over corners (t_d = V_os C_ci / I_ci = 4.1 ns by hand). L = 1 um
+  keeps the drain (Y) dependence small; a longer L adds gate capacitance to the V_ci node
+  (2/3 W L Cox = 2.3 fF now).
 - M_cas: 0.42/0.5 um. X sits near 0.5 V in the CI phase (VCAS = 1.2 V); V_top must stay above
   X plus M_cas's saturation voltage down to V_ref = 0.6 V. The step shrinks by 0.1 mV over the last
-  three steps near V_ref (runs/cascode_study.md): the cascode's headroom ends there.
+  three steps near V_ref at tt (runs/cascode_study.md): the cascode's headroom ends there. At fast,
+  hot corners it ends earlier (design review R15).
 - SW2: 0.42/0.15 um resets V_ci to within 0.8 mV in 0.86 ns at tt and 1.26 ns at ss, 85 C, 1.62 V
-  (runs/issue6_cases.md), against a budget of 15 ns (tau <= 2 ns).
+  (runs/review_cases.md), against a budget of 15 ns (tau <= 2 ns).
 - CI comparator: stage 1 (auto-zeroed) and stage 2, with sinks of 2 uA and 4 uA from VBN; stage 2
   carries P2's 2 uA while TASY is low and 4 uA once it fires: 4 to 6 uA by hand. Mean VDDA current
-  of the cell over the coarse phase: 4.3 uA at tt on the schematic (runs/issue6_cases.md), against
-  a budget of 8 uA. CLK_CI rise to
-  TCI fall (charge plus loop delay) is 16.0 ns at tt and 17.2 ns at ss, 85 C, 1.62 V, against a
-  budget of 25 + 5 ns.
+  of the cell over the coarse phase: 4.3 uA at tt on the schematic (runs/review_cases.md), against
+  a budget of 8 uA. CLK_CI rise to TCI fall (charge plus loop delay) is 16.0 ns at tt and 17.2 ns
+  at ss, 85 C, 1.62 V, against a budget of 25 + 5 ns.
 - C_az = 63.8 fF, above the 60 fF that row 1's noise budget asks for.
 - Auto-zero switch: NMOS only. AZR sits at VDDA - |V_gs(P1)|, about a PMOS threshold below VDDA,
   where an NMOS with its gate at VDDD conducts and a PMOS of the same size hardly does
@@ -61,49 +71,125 @@ so a kick on V_ci cannot reopen the charge path within one step.
 The cascode node X floats while SW1 is open and creeps up through M_cas (subthreshold), drawing
 charge from C_T. Between steps it creeps for about 34 ns; through a 200 ns sample phase it creeps
 higher, and that charge comes from VIN, not from C_T, so the first step takes less from C_T.
-With CLK_CI held low through the sample
-phase, the first step is 0.28 mV (0.36 LSB) smaller than the others at tt and the 32-step spread
-is 0.38 LSB instead of 0.13 LSB (runs/cascode_study.md, variant late_clock).
+With CLK_CI held low through the sample phase, the first step is 0.29 mV (0.37 LSB) smaller than
+the others at tt and the 32-step spread is 0.39 LSB instead of 0.13 LSB (runs/cascode_study.md,
+variant late_clock).
 Choice: CLK_CI runs through the sample phase too (four cycles of 50 ns; the sample switch opens
 at the end of a cycle). X and the comparator's auto-zero then start every counted step from the
 same state. The timing plan's phase lengths are unchanged. The CI steps during sampling draw
 their charge from VIN through the sampling switch; they end about 16 ns into each CI phase, so
-V_top settles for some 19 ns before the switch opens (the sample_hold issue must size for this).
+V_top settles for some 19 ns before the switch opens. The sample switch must be sized for this
+(design review R14).
 
 ### 1.4 Benches of the cell
-benches/ci_steps.sp: C_T (14 x 14 um) and C_ci (4.2 x 4.2 um) as cap_mim_m3_1 in the bench; VCAS,
-VLSBC, the clock and the input are ideal sources; VBN and VBIAS come from a bench-side bias
-generator (a current into a replica transistor, buffered) on its own supply, so VDDA and VDDD
-carry the cell's current alone. Eight steps from V_top = V_ref + 0.8 V with V_ref = 0.6 V.
-The deck needs a maximum time step of 0.01 ns: at 0.05 ns the 32-step spread reads 0.34 LSB at
-tt where 0.01 ns reads 0.13 LSB on the same circuit (runs/cascode_study.md, variant tstep_0.05n):
-numerical error at SW1's turn-off edge.
+benches/ci_steps.sp runs the cell alone for eight steps from V_top = V_ref + 0.8 V, with
+V_ref = 0.6 V. C_T (14 x 14 um) and C_ci (4.2 x 4.2 um) are cap_mim_m3_1 in the bench. VCAS,
+VLSBC, the clock and the input are ideal sources, and the sample switch is an ideal switch.
+CLK_CI runs from t = 0 (section 1.3); the sample switch opens at 199.5 ns, and cycle k of the
+coarse phase ends at 200 + 50 k ns.
+
+| figure | what the deck prints |
+|---|---|
+| vtop_k | V_top 0.1 ns before the end of cycle k, k = 0 to 8 |
+| each_step_mv | step k = V_top(k-1) - V_top(k), one line a step |
+| step_mv | the mean of the eight steps, once a run (a mismatch statistic needs one value a sample) |
+| spread_lsb | (max - min) of the eight steps / LSB |
+| treset_ns | CLK_CI fall until V_ci is within 0.8 mV of its value at the end of the reset phase |
+| tcharge_ns | CLK_CI rise until TCI falls through vdd/2 |
+| step_ns | treset_ns + tcharge_ns, as row 2 defines a step |
+| tci_off_mv | V_ci when TCI falls (V_lsbc + V_os) |
+| vbias_mv, vbn_mv | the two bias lines |
+| ia_ua, id_ua | mean VDDA and VDDD current of the cell over the eight counted cycles |
+
+The bias generator is one per chip, so its mismatch is no column mismatch. It runs on its own
+supply, so VDDA and VDDD carry the cell's current alone. VBIAS comes from 100 replicas of M_ci
+(0.42/1 um, source on VLSBC) at 0.3 uA each, VBN from 100 replicas of N1 (0.42/1 um) at 2 uA
+each, each bank buffered onto its line. The replicas are repeated instances, ten subcircuits of
+ten devices, so that each line's own mismatch is a tenth of one column device's: the kit gives
+one 0.42/1 um nfet_01v8 a threshold sigma of 9.59 mV, and a bank 0.96 mV. Under mismatch at
+tt_27C_1v80 the banks gave VBIAS a sigma of 0.92 mV and VBN 0.96 mV over 40 samples, against
+3.32 mV for V_ci at SW1-off (runs/signoff-2026-12-22.md). Raised by 2 mV, VBIAS moves the step
+by 0.032 mV per mV and VBN by -0.008 mV per mV, so the banks add 0.12 % and 0.03 % to the step's
+sigma/mean, against 1.22 % and 0.30 % for one replica each (runs/bias_share.md). Without
+mismatch a bank and one replica give the same bias to the microvolt (runs/transient_tolerance.md).
+
+The banks made a run about seven times longer, so we looked at the transient's tolerances. The
+default charge tolerance (chgtol = 1e-14 C) is 25 mV on C_T, and it, not the time step, set the
+error of a step. The deck now runs with reltol = 1e-4, chgtol = 1e-17 and a maximum step of
+0.1 ns. Over 32 steps at tt_27C_1v80, ss_85C_1v62 and ff_85C_1v98 its steps lie within 3 uV of
+a reference at 0.002 ns, reltol = 1e-6 and chgtol = 1e-18. The previous setting (0.01 ns,
+default tolerances) was off by up to 32 uV, and read the 32-step spread at ff_85C_1v98 as
+0.219 LSB where the reference reads 0.174 LSB. A run is four to five times faster than before
+(runs/transient_tolerance.md). Figures from before this change (runs/signoff-first-cell.md)
+carry the older error.
 
 ### 1.5 First-cut figures (schematic)
 | figure | tt_27C_1v80 | ss_0C_1v62 | run |
 |---|---|---|---|
-| step (mean, mV) | 25.10 | 25.44 | runs/issue6_cases.md |
+| step (mean, mV) | 25.10 | 25.44 | runs/review_cases.md |
 | spread over 32 steps, V_ref + 0.8 V to V_ref (LSB) | 0.13 | 0.10 | runs/cascode_study.md |
-| spread with M_cas shorted (LSB) | 0.80 | 0.56 | runs/cascode_study.md |
-| CLK_CI rise to TCI fall (ns) | 16.0 | 16.2 | runs/issue6_cases.md |
+| spread with M_cas shorted (LSB) | 0.81 | 0.56 | runs/cascode_study.md |
+| CLK_CI rise to TCI fall (ns) | 16.0 | 16.2 | runs/review_cases.md |
 
 ### 1.6 After extraction
 signoff extracts the drawn cell (layout/sa_ci_cell.tcl, 11.11 x 25.02 um, 41.7 fF of wiring) and
-runs ci_steps on it at all 21 corners (runs/signoff-issue2.md). At tt_27C_1v80 the step grows from
+runs ci_steps on it at all 21 corners (runs/signoff-2026-12-22.md). At tt_27C_1v80 the step grows from
 25.10 mV to 28.56 mV and CLK_CI rise to TCI fall from 16.0 ns to 22.8 ns: the V_ci node gains
 capacitance. In the extracted netlist VCI has 1.87 fF to VSS and 0.49 fF to AZL; AZL, which joins
 VCI in the CI phase, has 2.55 fF to VSS (C_az's bottom plate) and 3.27 fF to AZR beside C_az.
 The V_lsbc trim and the layout-aware sizing pass (architecture 3.6) re-centre the step; the
 plates of C_az may be swapped (bottom plate on AZR), which moves 2.55 fF off the charge node.
 
-## 2. Rules for blocks not built yet (issue 6)
-These rules come from cases of the second review of the plan; each block's issue builds to them.
+### 1.7 Layout
+layout/sa_ci_cell.tcl draws the cell with the kit's device generators from layout/params.tcl and
+places devices by their drawn bounding boxes. The cell is 11.11 x 25.02 um. From the bottom:
+
+| band | holds |
+|---|---|
+| logic | VSS rail; 8 nfets; three met1 tracks; 8 pfets in an n-well on VDDD; VDDD rail |
+| comparator | inside a closed p-tap ring on VSS: N2 and N1 (VBN); P2 and P1 in an n-well on VDDA inside a closed n-tap ring; SAZ, SL and SC beside them; a routing channel; C_az on top |
+| charge path | M_cas, SW1, M_ci and SW2 in one row; a p-tap strip and the VSS rail at the top edge |
+
+Vertical met2 lines carry TCI at the left edge (logic to SW1 and the pin), CLKB and VCI right of
+C_az with a VSS shield between them, and CLKD and TASY between logic and comparator. VDDA, VDDD,
+VSS and VBN leave on the left edge, VLSBC and CLK_CI on the right, and VTOP, VCI, TCI, VCAS and
+VBIAS on the top edge. The Magic log (build/mag/sa_ci_cell.log) records the plan, the row
+heights, the cell size and MCAS_GAP.
+
+Two places serve the planted faults. The met1 strap marked "fault hook" is the only wire from
+SW2's drain to VCI, and tests/faults/open_sw2.patch deletes it. MCAS_GAP is a box across M_cas's
+channel, from the VTOP via's met1 to the X pad, that no other met1 comes within 0.14 um of, so
+a met1 rectangle there shorts VTOP to X for the cascode-short fault.
+
+### 1.8 Crossings
+ci_steps ran once on the extracted cell at the crossings that the specification's ranges allow,
+outside CI (studies/crossings.toml, runs/crossings.md). Each held the cell's own limits.
+
+| crossing | step (mV) | spread (LSB) | worst step time (ns) | VDDA (uA) |
+|---|---|---|---|---|
+| tt_27C_1v80, for reference | 28.559 | 0.0090 | 23.84 | 4.05 |
+| ss_0C_1v62, res and cap high | 28.766 | 0.0077 | 26.75 | 3.75 |
+| ss_0C_1v62, res and cap low | 29.399 | 0.0115 | 23.34 | 3.94 |
+| ff_85C_1v62, res and cap low | 29.208 | 0.0077 | 21.79 | 4.09 |
+| ff_85C_1v62, res and cap high | 28.665 | 0.0064 | 25.33 | 3.89 |
+
+The capacitor corner moves C_ci and C_T together, but not the node's fixed parasitic
+capacitance, so the step moves by 2.2 % between cap high and cap low at ss. The V_lsbc trim
+takes this out.
+
+### 1.9 Under mismatch
+The project row ci_step_sigma takes the sigma/mean of step_mv over 40 samples at tt_27C_1v80 on
+the extracted cell. It reads SIGMA_FIGURE against 1 % (runs/signoff-2026-12-22.md), so it stays
+on the pending list until the cell is redesigned for row 3 (design review R13). Over the same
+samples the longest charge time was 27.2 ns, inside the planned 35 ns CI phase at tt.
+
+## 2. Rules for blocks not built yet
+These rules come from the cases of the second review of the plan (C1 to C3 in the review table).
+Each block is built to its rule, and each rule stands in signoff/column_adc.toml as a binding
+project row on the pending list until its block and bench exist.
 
 | block | rule | case |
 |---|---|---|
-| column_adc coarse-done latch | at the end of CLK_CI cycle 32 the latch sets and takes n_ci = 32, whatever the comparator decides; a bench at the top of the span with the dynamic trip below V_ref shows DONE high and n_ci = 32 | issue 6 case 1 |
-| sample_hold | a binding bench at every corner: sample levels across the span, 0.9 V included, each after a far different sample; after SAMPLE falls V_top follows VIN within 0.5 LSB, the constant offset removed. The plan's 1/0.15 um gate leaves 18.4 mV (23.6 LSB) at ss, 0 C, 1.62 V (runs/issue6_cases.md) | issue 6 case 2 |
-| step_timing deck (rows 2 and 3) | step_mv comes from a run with the planned 15 ns reset and 35 ns CI phases; the 100 ns CI phase serves step_ns only. A project row takes the same 40 samples at the slowest corner, ss_85C_1v62 (CLK_CI rise to TCI fall 17.2 ns there, runs/issue6_cases.md) | issue 6 case 3 |
-
-Each stands in signoff/column_adc.toml as a project stretch row whose bench does not exist yet,
-so signoff prints it as not measured on every run until its block is built.
+| column_adc coarse-done latch | at the end of CLK_CI cycle 32 the latch sets and takes n_ci = 32, whatever the comparator decides; a bench at the top of the span with the dynamic trip below V_ref shows DONE high and n_ci = 32 (row top_of_span_coarse_code) | C1 |
+| sample_hold | a bench at every corner: sample levels across the span, 0.9 V included, each after a far different sample, CLK_CI as in use; after SAMPLE falls V_top follows VIN within 0.5 LSB, the constant offset removed (row sample_tracking). The plan's 1/0.15 um gate leaves 18.4 mV (23.6 LSB) at ss, 0 C, 1.62 V (runs/review_cases.md) | C2 |
+| step_timing deck (rows 2 and 3) | step_mv comes from a run with the planned 15 ns reset and 35 ns CI phases; the 100 ns CI phase serves step_ns only. A project row takes the same 40 samples at the slowest corner, ss_85C_1v62 (row step_sigma_slow_corner; CLK_CI rise to TCI fall 17.2 ns there, runs/review_cases.md) | C3 |
