@@ -218,6 +218,9 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        67 s at tt_27C_1v80). The first signoff run with the banks took 80 CPU-minutes for
        21 corners and 40 samples, most of the 90 CPU-minutes that the whole sign-off may take.
      - low
-     - See doc/design.md, section 1.4: the transient's tolerances.
-     - runs/transient_tolerance.md.
-     - see the run
+     - The transient's charge tolerance, not its time step, had set the error of a step. With
+       reltol = 1e-4, chgtol = 1e-17 and a 0.1 ns maximum step a run is four to five times
+       faster and lies within 3 uV of a tight reference (doc/design.md, section 1.4).
+     - runs/transient_tolerance.md. The whole CI run at db7b6e7 on a clean clone took
+       16.4 CPU-minutes and 2 min 37 s on 8 cores (runs/signoff-2026-12-22.md for its figures).
+     - covered

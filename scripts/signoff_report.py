@@ -49,7 +49,7 @@ def corner_table(logs: list[tuple[str, Path]]) -> list[str]:
     return L
 
 
-def mismatch_table(bench: Path) -> list[str]:
+def mismatch_table(bench: Path, signoff_figure: float) -> list[str]:
     logs = samples.sample_logs(bench, MC_CORNER)
     step = samples.summary(samples.per_sample(logs, "step_mv"))
     vbias = samples.summary(samples.per_sample(logs, "vbias_mv"))
@@ -70,6 +70,8 @@ def mismatch_table(bench: Path) -> list[str]:
             f"| VBIAS (mV) | {vbias.mean:.2f} | {vbias.sigma:.3f} | - | {vbias.low:.2f} | {vbias.high:.2f} | {hand:.3f} |",
             f"| VBN (mV) | {vbn.mean:.2f} | {vbn.sigma:.3f} | - | {vbn.low:.2f} | {vbn.high:.2f} | {hand:.3f} |",
             f"| longest charge time (ns) | {charge.mean:.2f} | {charge.sigma:.2f} | - | {charge.low:.2f} | {charge.high:.2f} | - |",
+            "", f"signoff's figure for ci_step_sigma: {signoff_figure:.4%}; from the sample logs: "
+            f"{step.relative:.4%}.",
             "", f"Sigma of VBIAS over sigma of V_ci at SW1-off: {vbias.sigma / voff.sigma:.3f}; "
             f"of VBN: {vbn.sigma / voff.sigma:.3f}. Bank against one column device: "
             f"{vbias.sigma / device:.3f} (VBIAS), {vbn.sigma / device:.3f} (VBN)."]
@@ -97,7 +99,9 @@ def main() -> int:
         L.append(f"| {name} | {check['status']} | {len(passed)} of {len(items)} | {', '.join(passed) or '-'} |")
     bench = run / "spec" / "ci_steps"
     L += ["", "## ci_steps on the extracted sa_ci_cell, per corner", ""]
-    L += corner_table(corner_logs(bench)) + mismatch_table(bench)
+    if "spec.ci_step_sigma" not in report["figures"]:
+        raise SystemExit(f"{run}/report.json: no figure spec.ci_step_sigma")
+    L += corner_table(corner_logs(bench)) + mismatch_table(bench, report["figures"]["spec.ci_step_sigma"])
     Path(args.output).write_text("\n".join(L) + "\n")
     print("\n".join(L))
     return 0

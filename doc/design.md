@@ -110,7 +110,8 @@ one 0.42/1 um nfet_01v8 a threshold sigma of 9.59 mV, and a bank 0.96 mV. Under 
 tt_27C_1v80 the banks gave VBIAS a sigma of 0.92 mV and VBN 0.96 mV over 40 samples, against
 3.32 mV for V_ci at SW1-off (runs/signoff-2026-12-22.md). Raised by 2 mV, VBIAS moves the step
 by 0.032 mV per mV and VBN by -0.008 mV per mV, so the banks add 0.12 % and 0.03 % to the step's
-sigma/mean, against 1.22 % and 0.30 % for one replica each (runs/bias_share.md). Without
+sigma/mean, against 1.22 % and 0.30 % for one replica each (runs/bias_share.md). The review's
+Monte Carlo split had found 1.27 % for the one VBIAS replica of the earlier bench. Without
 mismatch a bank and one replica give the same bias to the microvolt (runs/transient_tolerance.md).
 
 The banks made a run about seven times longer, so we looked at the transient's tolerances. The
@@ -179,7 +180,7 @@ takes this out.
 
 ### 1.9 Under mismatch
 The project row ci_step_sigma takes the sigma/mean of step_mv over 40 samples at tt_27C_1v80 on
-the extracted cell. It reads SIGMA_FIGURE against 1 % (runs/signoff-2026-12-22.md), so it stays
+the extracted cell. It reads 1.61 % against 1 % (runs/signoff-2026-12-22.md), so it stays
 on the pending list until the cell is redesigned for row 3 (design review R13). Over the same
 samples the longest charge time was 27.2 ns, inside the planned 35 ns CI phase at tt.
 
