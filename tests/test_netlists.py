@@ -1,4 +1,3 @@
-import math
 import shutil
 from pathlib import Path
 
