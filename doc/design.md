@@ -109,7 +109,7 @@ ten devices, so that each line's own mismatch is a tenth of one column device's:
 one 0.42/1 um nfet_01v8 a threshold sigma of 9.59 mV, and a bank 0.96 mV. Under mismatch at
 tt_27C_1v80 the banks gave VBIAS a sigma of 0.92 mV and VBN 0.96 mV over 40 samples, against
 3.32 mV for V_ci at SW1-off (runs/signoff-2026-12-22.md). Raised by 2 mV, VBIAS moves the step
-by 0.032 mV per mV and VBN by -0.008 mV per mV, so the banks add 0.12 % and 0.03 % to the step's
+by 0.032 mV per mV and VBN by -0.008 mV per mV, so the banks contribute 0.12 % and 0.03 % to the step's
 sigma/mean, against 1.22 % and 0.30 % for one replica each (runs/bias_share.md). The review's
 Monte Carlo split had found 1.27 % for the one VBIAS replica of the earlier bench. Without
 mismatch a bank and one replica give the same bias to the microvolt (runs/transient_tolerance.md).
