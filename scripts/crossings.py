@@ -8,11 +8,12 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from signoff_report import corner_table
-
-from sizer import reports
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+from signoff_report import corner_table  # noqa: E402
+from sizer import reports  # noqa: E402
+
 CONFIG = "studies/crossings.toml"
 
 

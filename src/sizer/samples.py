@@ -42,8 +42,9 @@ def sample_logs(bench_dir: Path, corner: str) -> list[Path]:
     """run.log of every sample of `corner`, in sample order. A gap in the numbering, a sample
     folder without its log, or no sample at all fails."""
     pattern = re.compile(rf"^{re.escape(corner)}_sample_(\d+)$")
+    bench_dir = Path(bench_dir)
     found: dict[int, Path] = {}
-    for folder in Path(bench_dir).iterdir() if Path(bench_dir).is_dir() else []:
+    for folder in bench_dir.iterdir() if bench_dir.is_dir() else []:
         m = pattern.match(folder.name)
         if m:
             found[int(m.group(1))] = folder / "run.log"
