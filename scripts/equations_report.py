@@ -22,8 +22,11 @@ def monte_carlo(work: Path, jobs: int) -> tuple[samples.Summary, samples.Summary
     cmd = ["signoff", "sim", "signoff/column_adc.toml", "ci_steps", "--schematic", "--samples", str(SAMPLES),
            "--corner", checks.CORNER, "-j", str(jobs), "--out", str(work)]
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    if p.returncode != 0:
-        raise sim.SimError(f"{' '.join(cmd)} exited {p.returncode}: {p.stderr.strip()[-400:]}")
+    # signoff sim exits 1 when a row is missed, as ci_step_sigma is on this cell; the samples
+    # are read either way, but only from a run that ended normally
+    ended = p.stdout.rstrip().splitlines()[-1:] if p.stdout.strip() else []
+    if p.returncode not in (0, 1) or not ended or not ended[0].startswith("Not a sign-off."):
+        raise sim.SimError(f"{' '.join(cmd)} exited {p.returncode}: {(p.stderr or p.stdout).strip()[-400:]}")
     logs = samples.sample_logs(work / "spec" / "ci_steps", checks.CORNER)
     if len(logs) != SAMPLES:
         raise sim.SimError(f"{work}: {len(logs)} samples, not {SAMPLES}")
