@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := sa_ci_cell
 CONFIG := signoff/column_adc.toml
 
-.PHONY: all netlists layout test signoff bench clean
+.PHONY: all netlists layout test signoff budget clean
 all: netlists layout signoff
 
 netlists:
@@ -28,6 +28,9 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+budget:
+	$(PY) -m sizer.cli budget
 
 clean:
 	rm -rf build

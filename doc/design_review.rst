@@ -51,9 +51,11 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        each carry, beyond the trim range.
      - high
      - The weight is C_ci,node dV_ci / (C_R,node V_ramp_lsb), with dV_ci taken when SW1 opens.
-     - The weight against dV_top(step) / dV_top(one ramp code) within 0.1 code. Already in
-       tests/test_ci_steps.py: the step's hand calculation uses V_ci at SW1-off.
-     - open
+     - tests/test_equations_sim.py: the weight C_ci dV_ci / (C_R V_ramp_lsb) against
+       dV_top(step) / dV_top(one ramp code) on the schematic cell, 31.35 against 33.21 codes
+       (-5.6 %, tolerance 10 %), and the weight on V_lsbc alone misses by -18.1 %
+       (runs/equations.md). The 0.1-code check needs the extracted node capacitances (W5).
+     - partly
    * - R4 the redundancy covered one sign only
      - The fine window started at the ramp's sampling level. A dynamic trip 1 mV below the
        static one gave f = 0 and lost a code at each of the 31 carries.
@@ -100,9 +102,11 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - medium
      - .noise of both comparators and the reset networks; a per-column source in series with
        VLSBC; C_az >= 60 fF.
-     - trnoise_check on the static case; kT/C per step against the .noise integral. C_az is
-       63.8 fF (sizing/column_adc.sizes.toml).
-     - open
+     - tests/test_equations_sim.py: kT/C of the V_ci node against the .noise integral of the
+       reset network, 316.6 against 306.8 uV, and per step on V_top 32.68 against 32.60 uV
+       (runs/equations.md). ``sizer budget`` recomputes C_az >= 60.1 fF with 120 uV for the CI
+       comparator; C_az is 63.8 fF. Still to come: trnoise_check and the comparators' .noise.
+     - partly
    * - R10 the committed trim table could go stale
      - CI never runs ``make trim``, so row 6 read a table made from an older extraction.
      - medium
@@ -116,8 +120,9 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - medium
      - The parser keeps every value.
      - tests/test_sim.py::test_every_value_under_a_name_is_kept; tests/test_samples.py fails a
-       per-sample figure printed twice. Still to come: the aggregation's own tests.
-     - partly
+       per-sample figure printed twice; tests/test_aggregate.py judges step_ns printed eight
+       times at a corner, the fifth the worst, and a DNL printed as its min and max.
+     - covered
    * - R12 the planted cascode short may not break row 1
      - The comparator closes each step, so without the cascode only the change of V_os with
        V_top remains: 0.26 to 0.46 LSB on a design at 0.5 LSB.
@@ -134,7 +139,9 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - The bench's bias lines are global and now come from banks of 100 replicas, a tenth of
        one column device's mismatch. The cell is redesigned for 0.5 % with the row-3 work.
      - Project row ci_step_sigma, 40 samples on the extracted cell: 1.61 % with the banks
-       (runs/signoff-2026-12-22.md), against 1 %. A per-group breakdown comes with the redesign.
+       (runs/signoff-2026-12-22.md), against 1 %. The estimate by source (``sizer budget``)
+       against a 40-sample run on the schematic: 1.235 % with the simulated operating point,
+       1.215 % simulated (runs/equations.md). A per-group breakdown comes with the redesign.
      - open (ci_step_sigma pending)
    * - R14 CI steps during sampling load the sample switch
      - At ss_0C_1v62 with VIN = 0.9 V, TCI falls at 188.7 ns and V_top has 10.8 ns to recover:
@@ -167,9 +174,9 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        swap of min and max in the corner aggregation.
      - medium
      - The lock gained the fault aggregation_swaps_min_max and its pending row.
-     - signoff's fault check of that entry, with the aggregation work. The lock is copied and
-       the row column_adc:faults:aggregation_swaps_min_max stands on signoff/pending.
-     - open
+     - signoff's fault check of aggregation_swaps_min_max passes: with the patch,
+       tests/test_aggregate.py fails with "not the worst corner". Its pending row is gone.
+     - covered
    * - C1 near the top of the span the coarse phase can end with no coarse code
      - 32 steps of 25 mV from V_ref + 797.5 mV leave V_top = V_ref - 2.5 mV, above a dynamic
        trip 5 mV below V_ref, so the comparator never says yes. Checked by arithmetic; not
@@ -223,4 +230,35 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        faster and lies within 3 uV of a tight reference (doc/design.md, section 1.4).
      - runs/transient_tolerance.md. The whole CI run at db7b6e7 on a clean clone took
        16.4 CPU-minutes and 2 min 37 s on 8 cores (runs/signoff-2026-12-22.md for its figures).
+     - covered
+   * - W4 the plan's overshoot equation lies 62 % high
+     - V_os = (I_ci / C_ci) t_d holds M_ci's current over the loop delay. M_ci's source is V_ci,
+       so its current falls as V_ci rises: on the schematic cell the linear form gives 50.7 mV
+       against 31.3 mV simulated (runs/equations.md). A first cut built on it sets V_lsbc
+       some 19 mV low for a given step, about 8 % of the step.
+     - medium
+     - The equations use v_char ln(1 + I_ci t_d / (C_ci v_char)), v_char = I_D / (g_m + g_mb) of
+       M_ci: 34.2 mV (+9.4 %). The linear form stays as the short-delay limit.
+     - tests/test_equations_sim.py checks the log form within 15 % and that the linear one lies
+       above the simulation.
+     - covered
+   * - W5 the hand node capacitance misses the weight by 5.6 %
+     - The hand V_ci node (MIM plus 2/3 W L Cox of M_ci) leaves out overlap and fringe
+       capacitance, so the weight is 31.35 codes against 33.21 from the ramp step on the schematic
+       (runs/equations.md). Design review R3 asks for 0.1 code.
+     - medium
+     - None yet. The weight that row 6 uses must take C_ci,node and C_R,node from the extracted
+       netlist (architecture, section 3.9), not from the hand formula.
+     - tests/test_equations_sim.py holds the hand weight to 10 % only; the 0.1-code check comes
+       with the dnl bench.
+     - listed miss
+   * - W6 the hand estimate of row 3 lies 1.6 times high
+     - ``sizer budget`` holds the loop delay fixed and takes M_ci in weak inversion. It gives
+       1.97 % for the schematic cell where 40 samples give 1.215 %. With the simulated operating
+       point (g_m / I_D 18.0, a loop delay that shortens as I_ci^-0.38) the same terms give
+       1.235 % (runs/equations.md).
+     - low
+     - Kept on the safe side on purpose for a first cut. Sizing decisions on row 3 take the
+       operating point from a simulation.
+     - runs/equations.md
      - covered

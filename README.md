@@ -14,8 +14,15 @@ Column-Parallel Hybrid ADC Using Self-Adaptive Charge-Injection Cell" (sections 
 
 Other targets: `make netlists` (netlist/*.spice and layout/params.tcl from templates/ and the
 sizes), `make layout` (Magic: layout/*.tcl -> build/gds/*.gds), `make signoff`,
-`make cascode-study` (design review R12, writes runs/cascode_study.md). The scripts in
-scripts/ write the other reports in runs/; each report names its command and commit.
+`make budget` (`sizer budget`: the first cut, the noise budget and row 3 by source, from the
+spec file), `make cascode-study` (design review R12, writes runs/cascode_study.md). The scripts
+in scripts/ write the other reports in runs/; each report names its command and commit.
+scripts/equations_report.py writes runs/equations.md: each equation against ngspice, and the
+row 3 estimate against 40 Monte Carlo samples.
+
+Run `make test` and `signoff` with the venv active (`source .venv/bin/activate` after
+`.ci/run`, or a venv of your own with `pip install -e '.[test]'`). signoff's fault checks run
+`python3 -m pytest`, which needs pytest on the `python3` that PATH finds.
 
 ## Tools it needs
 - `signoff`: the project's sign-off command. Its last line is the verdict; only
@@ -31,6 +38,7 @@ scripts/ write the other reports in runs/; each report names its command and com
 | path | holds |
 |---|---|
 | signoff/column_adc.limits.toml | the specification (locked: corners, rows, faults) |
+| spec/column_adc.toml | the sizing tool's spec file: it includes the locked limits and the project rows, and adds the converter, timing plan, trim, budget targets, templates and design variables; the tool never writes it |
 | signoff/column_adc.toml | the sign-off configuration: cells, views, benches, project rows |
 | signoff/pending | every unmet row and every cell, view and fault not built yet |
 | templates/*.spice | parameterised cells |

@@ -3,9 +3,9 @@
 The column slice converts in two steps. A self-adaptive charge-injection cell takes up to 32
 equal charges from the sampled input (the coarse code), and a single-slope ramp on the capacitor
 array finds the rest (the fine code). So far the charge-injection cell, sa_ci_cell, is drawn and
-signed off on its own; the other blocks follow the plan ("Architecture: the column slice and its
+put through sign-off on its own, with its row 3 still open; the other blocks follow the plan ("Architecture: the column slice and its
 sizing tool", whose budget sheet is section 1.4). Figures name the run that made them, and the
-review table (doc/design_review.rst) follows every finding to its test or run.
+design review table follows every finding to its test or run.
 
 ## 1. sa_ci_cell: first cut
 
@@ -45,8 +45,8 @@ so a kick on V_ci cannot reopen the charge path within one step.
   V_lsbc = 205 mV (a bench value), V_os = 31 mV (runs/review_cases.md, case 3 table).
 - M_ci: its source is V_ci, so its current falls as V_ci rises: fast at the start, slow at the
   end, which keeps V_os small. The bench's bias generator holds replicas of M_ci with their
-  sources on VLSBC at 0.3 uA each: I_ci = 0.3 uA at V_ci = V_lsbc at every corner, so
-  V_os = I_ci t_d / C_ci holds over corners (t_d = V_os C_ci / I_ci = 4.1 ns by hand). L = 1 um
+  sources on VLSBC at 0.3 uA each: I_ci = 0.3 uA at V_ci = V_lsbc at every corner, so V_os
+  follows the loop delay over corners. Section 3 gives the overshoot's equation. L = 1 um
   keeps the drain (Y) dependence small; a longer L adds gate capacitance to the V_ci node
   (2/3 W L Cox = 2.3 fF now).
 - M_cas: 0.42/0.5 um. X sits near 0.5 V in the CI phase (VCAS = 1.2 V); V_top must stay above
@@ -194,3 +194,81 @@ project row on the pending list until its block and bench exist.
 | column_adc coarse-done latch | at the end of CLK_CI cycle 32 the latch sets and takes n_ci = 32, whatever the comparator decides; a bench at the top of the span with the dynamic trip below V_ref shows DONE high and n_ci = 32 (row top_of_span_coarse_code) | C1 |
 | sample_hold | a bench at every corner: sample levels across the span, 0.9 V included, each after a far different sample, CLK_CI as in use; after SAMPLE falls V_top follows VIN within 0.5 LSB, the constant offset removed (row sample_tracking). The plan's 1/0.15 um gate leaves 18.4 mV (23.6 LSB) at ss, 0 C, 1.62 V (runs/review_cases.md) | C2 |
 | step_timing deck (rows 2 and 3) | step_mv comes from a run with the planned 15 ns reset and 35 ns CI phases; the 100 ns CI phase serves step_ns only. A project row takes the same 40 samples at the slowest corner, ss_85C_1v62 (row step_sigma_slow_corner; CLK_CI rise to TCI fall 17.2 ns there, runs/review_cases.md) | C3 |
+
+## 3. Equations, the first cut and the step's mismatch
+The sizing tool reads spec/column_adc.toml, which takes the corners and the locked rows from the
+specification's limits file and the project's rows from the sign-off configuration, so the tool
+and signoff judge the same rows. `sizer budget` prints the first cut and the budget sheet from
+it, and an estimate of row 3 for the committed cell. The equations live in src/sizer/equations.py.
+Each is held against one ngspice run of the schematic cell at tt_27C_1v80
+(tests/test_equations_sim.py, figures in runs/equations.md at 2ed3a8b).
+
+### 3.1 The charge loop
+M_ci's gate sits at VBIAS and its source on V_ci, so its current falls by e for every
+v_char = I_D / (g_m + g_mb) that V_ci rises past V_lsbc (46 mV on the cell, where M_ci is in
+moderate inversion). Integrating C_ci dV/dt = I over the loop delay t_d gives
+
+    V_os = v_char ln(1 + I_ci t_d / (C_ci v_char))
+
+which falls to the plan's I_ci t_d / C_ci for a short delay. The loop delay, from V_ci crossing
+V_lsbc to TCI falling through vdd/2, is 7.07 ns on the schematic: 3.73 ns in stage 1 and the
+rest in stage 2 and the latch. With I_ci = 0.288 uA (M_ci's twin at V_ci = V_lsbc) and the hand
+node capacitance the log form gives 34.2 mV against 31.3 mV simulated. The linear form gives
+50.7 mV (design review W4).
+
+| equation | hand | ngspice | tolerance |
+|---|---|---|---|
+| V_os | 34.2 mV | 31.3 mV | 15 % |
+| Q_ci = C_ci (V_lsbc + V_os) against C_T times the step | 9.49 fC | 10.05 fC | 10 % |
+| coarse step in fine codes against a 16-code ramp step on C_R | 31.35 | 33.21 | 10 % |
+| kT/C of the V_ci node against .noise of the reset network | 316.6 uV | 306.8 uV | 10 % |
+| reset noise a step on V_top, sqrt(kT C_ci) / C_T | 32.7 uV | 32.6 uV | 10 % |
+| dV_os / d ln I_ci (runs at I_ci -10 % and +10 %) | 15.0 mV | 15.4 mV | 15 % |
+
+The hand V_ci node is the MIM (37.85 fF) plus M_ci's gate, 2/3 W L Cox in the CI phase and
+W L Cox in the reset phase, where M_ci conducts with no drain voltage. Overlap and fringe
+capacitance make the simulated node some 3 to 6 % larger, which is why the weight lies 5.6 % low.
+The weight that row 6 uses will take both node capacitances from the extracted netlist
+(design review W5). Dropping V_os from the weight (design review R3) puts it 18 % low, outside
+the check's tolerance.
+
+### 3.2 First cut
+`sizer budget` sizes from the spec file alone. C_T comes from the sampling kT/C (0.13 LSB at
+27 C), C_ci = C_R from the step and the voltage on C_ci when SW1 opens (250 mV), I_ci from the
+charge time's share of row 2 (25 ns, taken at V_ci = V_lsbc, where the current is smallest), and
+C_az from what kT/C_ci and the comparator's 120 uV leave of row 1's 0.06 LSB a step at 85 C.
+
+| figure | first cut | sa_ci_cell now |
+|---|---|---|
+| C_T | 401.7 fF | 400.4 fF (MIM 14 x 14 um) |
+| C_ci = C_R | 40.2 fF | 37.8 fF MIM plus 2.3 fF of M_ci's gate |
+| V_lsbc | 222 mV (V_os 27.8 mV in weak inversion) | 205 mV |
+| I_ci | 0.40 uA | 0.30 uA |
+| ramp code, swing over 64 codes | 7.81 mV, 0.50 V | not built |
+| trim step on V_lsbc | 2.25 mV (0.288 LSB), -7.2 % to +6.3 % of s | not built |
+| C_az | at least 60.1 fF | 63.8 fF |
+
+### 3.3 Row 3 by source
+The step is C_ci times V_ci at SW1-off, so any spread of V_ci at SW1-off, taken relative to
+V_lsbc + V_os, is a spread of the step. A threshold shift of M_ci moves I_ci by g_m/I_D times
+itself, and V_os by v_char x / (1 + x) per unit of ln I_ci, with x = I_ci t_d / (C_ci v_char).
+A faster charge also makes the comparator decide sooner: t_d goes as I_ci^-0.38 on this cell,
+which takes back 38 % of the change. The comparator's sinks N1 and N2 move the stage delays, the
+switches leave their channel charge, and the MIM mismatch sets C_ci / C_T. The estimate with the
+simulated operating point agrees with 40 Monte Carlo samples of the schematic cell to 2 %:
+
+| source | by hand (`sizer budget`) | simulated operating point |
+|---|---|---|
+| M_ci through V_os | 1.91 % | 1.08 % |
+| N1 through the loop delay | 0.33 % | 0.49 % |
+| N2 through the loop delay | 0.18 % | 0.18 % |
+| SW2, SW1 and SAZ charge | 0.25 % together | 0.23 % together |
+| C_ci / C_T | 0.11 % | 0.11 % |
+| VBIAS line, a bank of 100 | 0.19 % | 0.11 % |
+| root-sum-square | 1.97 % | 1.235 % |
+| Monte Carlo, 40 samples | | 1.215 % |
+
+The hand column holds t_d fixed and puts M_ci in weak inversion, so it lies 1.6 times high
+(design review W6). Either way M_ci dominates: the cell's 0.5 % share of row 3 needs M_ci's
+threshold spread, or its lever through the overshoot, cut by about three. The extracted cell
+measures 1.61 % (runs/signoff-2026-12-22.md); its breakdown by source comes with the redesign.
