@@ -1,5 +1,4 @@
 import dataclasses
-import hashlib
 import math
 import shutil
 import subprocess
@@ -86,24 +85,19 @@ def test_sheet_names_row_3(real):
     assert "row ci_step_sigma max 1.00%" in text
 
 
-def _hashes(folder: Path) -> dict[str, str]:
-    return {str(p.relative_to(folder)): hashlib.sha256(p.read_bytes()).hexdigest()
-            for p in sorted(folder.rglob("*")) if p.is_file()}
-
-
-def test_budget_command_on_a_read_only_copy(tmp_path):
+def test_budget_command_on_a_read_only_copy(tmp_path, file_hashes):
     copy = tmp_path / "copy"
     for folder in ("spec", "signoff", "sizing", "benches", "templates"):
         shutil.copytree(ROOT / folder, copy / folder)
     for path in copy.rglob("*"):
         if path.is_file():
             path.chmod(0o444)
-    before = _hashes(copy)
+    before = file_hashes(copy)
     p = subprocess.run([sys.executable, "-m", "sizer.cli", "budget", "--spec", str(copy / "spec" / "column_adc.toml")],
                        cwd=tmp_path, capture_output=True, text=True, env={"PYTHONPATH": str(ROOT / "src")})
     assert p.returncode == 0, p.stderr
     assert "root-sum-square" in p.stdout
-    assert _hashes(copy) == before
+    assert file_hashes(copy) == before
 
 
 def test_budget_command_on_a_missing_spec_fails(tmp_path):

@@ -1,4 +1,3 @@
-import hashlib
 import io
 import re
 import shutil
@@ -11,16 +10,6 @@ from sizer.spec import SpecError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "column_adc.toml"
-
-
-def _hashes(folder) -> dict[str, str]:
-    """sha256 of every file under folder, by its path relative to folder."""
-    folder = Path(folder)
-    return {
-        str(path.relative_to(folder)): hashlib.sha256(path.read_bytes()).hexdigest()
-        for path in sorted(folder.rglob("*"))
-        if path.is_file()
-    }
 
 
 # The real spec
@@ -138,11 +127,11 @@ def _read_only_copy(tmp_path) -> Path:
     return copy
 
 
-def test_loads_a_read_only_copy_and_leaves_it_unchanged(tmp_path):
+def test_loads_a_read_only_copy_and_leaves_it_unchanged(tmp_path, file_hashes):
     copy = _read_only_copy(tmp_path)
-    before = _hashes(copy)
+    before = file_hashes(copy)
     loaded = spec.load(copy / "spec" / "column_adc.toml")
-    assert _hashes(copy) == before
+    assert file_hashes(copy) == before
     assert loaded.root == copy and len(loaded.corners) == 21
     assert loaded.missing_templates() == list(loaded.templates)
 
