@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := sa_ci_cell
 CONFIG := signoff/column_adc.toml
 
-.PHONY: all netlists layout test signoff budget clean
+.PHONY: all netlists layout test signoff budget bench clean
 all: netlists layout signoff
 
 netlists:
@@ -31,6 +31,11 @@ signoff:
 
 budget:
 	$(PY) -m sizer.cli budget
+
+# make bench NAME=ci_steps [ARGS="--netlist extracted --samples 40"]
+bench:
+	@test -n "$(NAME)" || { echo "make bench NAME=<deck of benches/>"; exit 1; }
+	$(PY) -m sizer.cli bench $(NAME) $(ARGS)
 
 clean:
 	rm -rf build

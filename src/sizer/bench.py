@@ -95,3 +95,113 @@ def stretched(text: str, steps: int, where: str = "benches/ci_steps.sp") -> str:
     if "from=200n to=600n" not in text:
         raise sim.SimError(f"{where}: no current window 'from=200n to=600n'")
     return text.replace("from=200n to=600n", f"from=200n to={stop}n")
+
+
+# Benches at every corner through the corner workers
+EXTRACTED = Path("build") / "signoff" / "column_adc" / "netlists"
+
+
+def cell_netlists(root: Path, cells: list[str], kind: str) -> list[Path]:
+    """The cells' netlists: netlist/ (schematic) or what signoff last extracted."""
+    root = Path(root)
+    if kind == "schematic":
+        folder = root / "netlist"
+    elif kind == "extracted":
+        folder = root / EXTRACTED
+    else:
+        raise sim.SimError(f"netlist '{kind}': schematic or extracted")
+    paths = [folder / f"{c}.spice" for c in cells]
+    missing = [str(p) for p in paths if not p.is_file()]
+    if missing:
+        hint = " (run signoff first)" if kind == "extracted" else " (run make netlists)"
+        raise sim.SimError(f"no {kind} netlist {missing[0]}{hint}")
+    return paths
+
+
+def run_corners(root: Path, name: str, points: list, cells: list[str], kind: str = "schematic",
+                active: int | None = None, run: str | None = None, samples: int = 0,
+                mismatch_point=None) -> tuple[dict, list, int]:
+    """Figures of bench `name` at every point, from one worker (one model load) a corner, and
+    `samples` mismatch samples from one more worker at mismatch_point. Returns the figures by
+    corner, the samples and the number of model loads."""
+    from . import ngspice
+
+    root = Path(root)
+    path = root / "benches" / f"{name}.sp"
+    if not path.is_file():
+        raise sim.SimError(f"{path}: no such bench")
+    text = path.read_text()
+    deck = ngspice.split_deck(text, f"benches/{name}.sp")
+    folder = root / "build" / "runs" / (run or f"bench_{name}_{kind}")
+    if samples and mismatch_point is None:
+        raise sim.SimError("samples need a corner for the mismatch worker")
+    with ngspice.CornerPool(points, deck, cell_netlists(root, cells, kind), folder, {}, active,
+                            mismatch_point if samples else None) as pool:
+        figures = pool.evaluate({}, label="committed sizes")
+        drawn = pool.samples(samples, label="committed sizes") if samples else []
+        return figures, drawn, pool.model_loads
+
+
+def mismatch_table(name: str, samples: list[dict[str, list[float]]], rows: list) -> list[str]:
+    """The statistic of every sampled row of this bench, one value of its figure a sample."""
+    from . import samples as mc
+
+    lines = ["| row | figure | samples | mean | sigma | statistic | limit |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        bench_name, figure = row.figure.split(".", 1)
+        if bench_name != name or row.samples is None:
+            continue
+        values = []
+        for k, figures in enumerate(samples):
+            got = figures.get(figure)
+            if got is None or len(got) != 1:
+                raise sim.SimError(f"{name} sample {k}: {figure} printed {len(got or [])} times, a statistic needs one")
+            values.append(got[0])
+        s = mc.summary(values)
+        value = {"sigma/mean": s.relative, "sigma": s.sigma, "mean": s.mean,
+                 "3sigma": 3 * s.sigma}.get(row.statistic or "")
+        if value is None:
+            raise sim.SimError(f"row {row.name}: statistic {row.statistic!r} is not printed here")
+        limit = " ".join(f"{k} {v:g}" for k, v in (("min", row.min), ("max", row.max)) if v is not None)
+        lines.append(f"| {row.name} | {figure} | {s.count} | {s.mean:.5g} | {s.sigma:.4g} | "
+                     f"{row.statistic} {value:.5g} | {limit} |")
+    return lines
+
+
+def corner_table(name: str, figures: dict[str, dict[str, list[float]]], shown: list[str],
+                 rows: list) -> list[str]:
+    """A line a corner, then the worst case of each shown figure with its corner. A figure that
+    a spec row judges takes the row's sense; any other gets its greatest and least."""
+    from . import aggregate
+
+    corners = list(figures)
+    for corner in corners:
+        missing = [f for f in shown if f not in figures[corner]]
+        if missing:
+            raise sim.SimError(f"{name} at {corner}: figure {missing[0]} was not printed")
+
+    def cell(values: list[float]) -> str:
+        if len(values) == 1:
+            return f"{values[0]:.5g}"
+        return f"{min(values):.5g}..{max(values):.5g}"
+
+    lines = ["| corner | " + " | ".join(shown) + " |", "|---" * (len(shown) + 1) + "|"]
+    for corner in corners:
+        lines.append(f"| {corner} | " + " | ".join(cell(figures[corner][f]) for f in shown) + " |")
+
+    lines += ["", "| figure | worst | corner | judged by |", "|---|---|---|---|"]
+    # a Monte Carlo row judges a statistic over samples, never the values at a corner
+    judged = {row.figure.split(".", 1)[1]: row for row in rows
+              if row.figure.split(".", 1)[0] == name and row.samples is None}
+    for f in shown:
+        by_corner = {c: figures[c][f] for c in corners}
+        row = judged.get(f)
+        if row is not None:
+            w = aggregate.worst(row, by_corner, corners)
+            lines.append(f"| {f} | {w.value:.5g} | {w.corner} | row {row.name} (margin {w.margin:+.3f}) |")
+            continue
+        high = max(corners, key=lambda c: max(by_corner[c]))
+        low = min(corners, key=lambda c: min(by_corner[c]))
+        lines.append(f"| {f} | max {max(by_corner[high]):.5g} | {high} | no corner row |")
+        lines.append(f"| {f} | min {min(by_corner[low]):.5g} | {low} | no corner row |")
+    return lines

@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import budget, netlists, spec as specfile
+from . import bench, budget, netlists, ngspice, sim, spec as specfile
 
 # Cells whose templates exist; the others of architecture 1.2 are not drawn yet.
 BUILT_CELLS = ["sa_ci_cell"]
@@ -18,7 +18,18 @@ def main(argv: list[str] | None = None) -> int:
     n.add_argument("--root", default=".", help="project root (default: .)")
     b = sub.add_parser("budget", help="print the first cut and the budget sheet from the spec file")
     b.add_argument("--spec", default="spec/column_adc.toml", help="spec file (default: spec/column_adc.toml)")
+    r = sub.add_parser("bench", help="run a bench deck at every corner through the corner workers")
+    r.add_argument("name", help="a deck of benches/, without .sp")
+    r.add_argument("--corners", default="all", help="comma-separated corner names (default: all 21)")
+    r.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic")
+    r.add_argument("--figures", default="", help="comma-separated figures to show besides the rows' own")
+    r.add_argument("--jobs", type=int, default=0, help="workers simulating at once (default: nproc)")
+    r.add_argument("--samples", type=int, default=0,
+                   help="mismatch samples at the first tt corner, for the rows that take a statistic")
+    r.add_argument("--spec", default="spec/column_adc.toml")
     args = ap.parse_args(argv)
+    if args.cmd == "bench":
+        return run_bench_command(args)
     if args.cmd == "budget":
         try:
             spec = specfile.load(Path(args.spec))
@@ -33,6 +44,34 @@ def main(argv: list[str] | None = None) -> int:
         except netlists.NetlistError as e:
             print(f"sizer netlists: {e}", file=sys.stderr)
             return 1
+    return 0
+
+
+def run_bench_command(args) -> int:
+    try:
+        spec = specfile.load(Path(args.spec))
+        if args.corners == "all":
+            chosen = list(spec.corners)
+        else:
+            chosen = [spec.corner(name.strip()) for name in args.corners.split(",") if name.strip()]
+        points = [ngspice.Point(c.name, c.process, c.temp, c.vdd) for c in chosen]
+        rows = [row for row in spec.rows if row.bench == args.name]
+        shown = [row.figure.split(".", 1)[1] for row in rows]
+        shown += [f for f in args.figures.split(",") if f and f not in shown]
+        if not shown:
+            raise sim.SimError(f"no row judges bench {args.name}: name figures with --figures")
+        typical = next(c for c in spec.corners if c.process == "tt")
+        figures, drawn, loads = bench.run_corners(
+            spec.root, args.name, points, BUILT_CELLS, args.netlist, args.jobs or None, samples=args.samples,
+            mismatch_point=ngspice.Point(typical.name, typical.process, typical.temp, typical.vdd))
+        print(f"bench {args.name}, {args.netlist} netlists, {len(points)} corners, {loads} model loads")
+        print("\n".join(bench.corner_table(args.name, figures, shown, rows)))
+        if drawn:
+            print(f"\n{len(drawn)} mismatch samples at {typical.name}")
+            print("\n".join(bench.mismatch_table(args.name, drawn, rows)))
+    except (specfile.SpecError, sim.SimError, ngspice.WorkerError) as e:
+        print(f"sizer bench: {e}", file=sys.stderr)
+        return 1
     return 0
 
 
