@@ -1,6 +1,6 @@
 # laurel-slope: the column slice of a hybrid CI/SS ADC and its sizing tool.
 # `make` runs the main job on the committed sizes: netlists, layout, signoff.
-PY ?= python3
+PY ?= $(if $(wildcard .venv/bin/python),$(CURDIR)/.venv/bin/python,python3)
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Cells drawn so far (architecture 1.2 lists five).

@@ -120,10 +120,13 @@ def cell_netlists(root: Path, cells: list[str], kind: str) -> list[Path]:
 
 def run_corners(root: Path, name: str, points: list, cells: list[str], kind: str = "schematic",
                 active: int | None = None, run: str | None = None, samples: int = 0,
-                mismatch_point=None) -> tuple[dict, list, int]:
+                mismatch_point=None, candidate: dict[str, float] | None = None) -> tuple[dict, list, int]:
     """Figures of bench `name` at every point, from one worker (one model load) a corner, and
     `samples` mismatch samples from one more worker at mismatch_point. Returns the figures by
-    corner, the samples and the number of model loads."""
+    corner, the samples and the number of model loads.
+
+    On the schematic the cells come as parametric netlists, so a candidate may set any size of
+    the sizes file and any .param of the deck. Extracted netlists have fixed sizes."""
     from . import ngspice
 
     root = Path(root)
@@ -135,10 +138,17 @@ def run_corners(root: Path, name: str, points: list, cells: list[str], kind: str
     folder = root / "build" / "runs" / (run or f"bench_{name}_{kind}")
     if samples and mismatch_point is None:
         raise sim.SimError("samples need a corner for the mismatch worker")
-    with ngspice.CornerPool(points, deck, cell_netlists(root, cells, kind), folder, {}, active,
+    defaults = bench_params(text)
+    if kind == "schematic":
+        nets = netlists.write_parametric(root, cells, folder / "netlists")
+        for cell in cells:
+            defaults.update(sizes(root, cell))
+    else:
+        nets = cell_netlists(root, cells, kind)
+    with ngspice.CornerPool(points, deck, nets, folder, defaults, active,
                             mismatch_point if samples else None) as pool:
-        figures = pool.evaluate({}, label="committed sizes")
-        drawn = pool.samples(samples, label="committed sizes") if samples else []
+        figures = pool.evaluate(candidate or {}, label="given" if candidate else "committed sizes")
+        drawn = pool.samples(samples, candidate, label="given" if candidate else "committed sizes") if samples else []
         return figures, drawn, pool.model_loads
 
 

@@ -26,6 +26,8 @@ def main(argv: list[str] | None = None) -> int:
     r.add_argument("--jobs", type=int, default=0, help="workers simulating at once (default: nproc)")
     r.add_argument("--samples", type=int, default=0,
                    help="mismatch samples at the first tt corner, for the rows that take a statistic")
+    r.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                   help="a size or a .param of the deck for this run (schematic only); repeat it")
     r.add_argument("--spec", default="spec/column_adc.toml")
     args = ap.parse_args(argv)
     if args.cmd == "bench":
@@ -60,16 +62,26 @@ def run_bench_command(args) -> int:
         shown += [f for f in args.figures.split(",") if f and f not in shown]
         if not shown:
             raise sim.SimError(f"no row judges bench {args.name}: name figures with --figures")
+        candidate = {}
+        for item in args.set:
+            key, _, value = item.partition("=")
+            try:
+                candidate[key.strip()] = float(value)
+            except ValueError:
+                raise sim.SimError(f"--set {item}: not NAME=NUMBER") from None
+        if candidate and args.netlist != "schematic":
+            raise sim.SimError("--set needs the schematic: extracted netlists have fixed sizes")
         typical = next(c for c in spec.corners if c.process == "tt")
         figures, drawn, loads = bench.run_corners(
             spec.root, args.name, points, BUILT_CELLS, args.netlist, args.jobs or None, samples=args.samples,
-            mismatch_point=ngspice.Point(typical.name, typical.process, typical.temp, typical.vdd))
+            mismatch_point=ngspice.Point(typical.name, typical.process, typical.temp, typical.vdd),
+            candidate=candidate)
         print(f"bench {args.name}, {args.netlist} netlists, {len(points)} corners, {loads} model loads")
         print("\n".join(bench.corner_table(args.name, figures, shown, rows)))
         if drawn:
             print(f"\n{len(drawn)} mismatch samples at {typical.name}")
             print("\n".join(bench.mismatch_table(args.name, drawn, rows)))
-    except (specfile.SpecError, sim.SimError, ngspice.WorkerError) as e:
+    except (specfile.SpecError, sim.SimError, ngspice.WorkerError, netlists.NetlistError) as e:
         print(f"sizer bench: {e}", file=sys.stderr)
         return 1
     return 0

@@ -96,6 +96,7 @@ class Worker:
         self._proc: subprocess.Popen | None = None
         self._lines: queue.Queue = queue.Queue()
         self._marks = 0
+        self._waves = 0
 
     def __enter__(self) -> Worker:
         return self
@@ -190,6 +191,31 @@ class Worker:
         out = self._send(self._apply(candidate) + ["reset", *self.deck.control], label)
         self.evaluations += 1
         return self._figures(out, names, label)
+
+    def waveforms(self, candidate: dict[str, float], vectors: list[str], label: str = "") -> dict:
+        """Run one candidate and read the named vectors back with spicelib's RawRead, from a
+        raw file that the worker writes: {vector: (time, values)}."""
+        from spicelib import RawRead
+
+        if not vectors:
+            raise WorkerError(f"{self.where(label)}: no vector to write")
+        self.start()
+        self._waves += 1
+        raw = self.folder / f"waves{self._waves}.raw"
+        self._send(self._apply(candidate) + ["reset", *self.deck.control, f"write {raw.name} {' '.join(vectors)}"],
+                   label)
+        self.evaluations += 1
+        if not raw.is_file():
+            raise WorkerError(f"{self.where(label)}: ngspice wrote no {raw}")
+        data = RawRead(raw, traces_to_read="*", dialect="ngspice", verbose=False)
+        names = {name.lower(): name for name in data.get_trace_names()}
+        out = {}
+        for vector in vectors:
+            found = names.get(vector.lower())
+            if found is None:
+                raise WorkerError(f"{self.where(label)}: {raw.name} holds no {vector} (it holds {sorted(names)})")
+            out[vector] = (data.get_axis(), data.get_wave(found))
+        return out
 
     def sample(self, k: int, candidate: dict[str, float] | None = None, names: list[str] | None = None,
                seed_base: int = SEED_BASE, label: str = "") -> dict[str, list[float]]:
