@@ -77,9 +77,11 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        seeded study did not replay.
      - medium
      - Noise sources are sized from .noise in trnoise terms and realised as trrandom type 2.
-     - A warm worker scores A, B, A and A's figures are equal; trnoise_check against .noise.
-       benches/ci_steps.sp has no noise source.
-     - open
+     - tests/test_workers.py: a warm corner worker scores A, B, A and A's figures are equal;
+       mismatch sample k repeats and two samples differ; every deck of benches/, tests/cases/
+       and studies/ is scanned for trnoise and for trrandom of a type other than 2. No deck
+       holds a noise source yet. Still to come: trnoise_check against .noise.
+     - partly
    * - R7 the width budget used the wrong MIM spacing
      - Units on different met3 plates need 1.48 um, not 0.84 um. The plan's ABBA over BAAB array
        in a dummy ring came to about 18 um against 12 um.
@@ -119,7 +121,9 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        the others.
      - medium
      - The parser keeps every value.
-     - tests/test_sim.py::test_every_value_under_a_name_is_kept; tests/test_samples.py fails a
+     - tests/test_sim.py::test_every_value_under_a_name_is_kept, which the corner workers'
+       parser shares (tests/test_workers.py compares every value of ci_steps with a batch run);
+       tests/test_samples.py fails a
        per-sample figure printed twice; tests/test_aggregate.py judges step_ns printed eight
        times at a corner, the fifth the worst, and a DNL printed as its min and max.
      - covered
@@ -262,3 +266,14 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        operating point from a simulation.
      - runs/equations.md
      - covered
+   * - W7 the corner workers save no time on ci_steps
+     - The plan counts on a load of 0.4 s and an alterparam and reset of 25 ms. With ci_steps
+       (200 replica devices in the banks) a reset re-loads the circuit and costs 0.9 s against a
+       load of 1.85 s, and the transient takes about 16 s a run. 63 simulations cost the same
+       CPU with the workers as with one ngspice process each (runs/worker_benchmark.md).
+     - low
+     - None needed for correctness: the workers repeat and agree with batch runs to the digit.
+       The gain the plan expects needs decks whose analyses are short beside a load, such as
+       the staircase's op points or the optimiser's short decks.
+     - runs/worker_benchmark.md
+     - listed miss

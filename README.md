@@ -15,7 +15,7 @@ Column-Parallel Hybrid ADC Using Self-Adaptive Charge-Injection Cell" (sections 
 Other targets: `make netlists` (netlist/*.spice and layout/params.tcl from templates/ and the
 sizes), `make layout` (Magic: layout/*.tcl -> build/gds/*.gds), `make signoff`,
 `make budget` (`sizer budget`: the first cut, the noise budget and row 3 by source, from the
-spec file), `make cascode-study` (design review R12, writes runs/cascode_study.md). The scripts
+spec file), `make bench NAME=ci_steps` (`sizer bench`, below), `make cascode-study` (design review R12, writes runs/cascode_study.md). The scripts
 in scripts/ write the other reports in runs/; each report names its command and commit.
 scripts/equations_report.py writes runs/equations.md: each equation against ngspice, and the
 row 3 estimate against 40 Monte Carlo samples.
@@ -23,6 +23,21 @@ row 3 estimate against 40 Monte Carlo samples.
 Run `make test` and `signoff` with the venv active (`source .venv/bin/activate` after
 `.ci/run`, or a venv of your own with `pip install -e '.[test]'`). signoff's fault checks run
 `python3 -m pytest`, which needs pytest on the `python3` that PATH finds.
+
+## Corner workers
+`sizer bench NAME` runs benches/NAME.sp at every corner of the spec file and prints a line a
+corner, then the worst case of each figure with its corner. Options: `--corners a,b`,
+`--netlist schematic|extracted` (extracted reads what signoff last extracted, under
+build/signoff/), `--figures` for more columns, `--set NAME=VALUE` for a size or a deck .param
+(schematic only), `--samples N` for Monte Carlo rows and `--jobs`.
+
+Each corner has one `ngspice -p` child in build/runs/RUN/CORNER. It loads the corner's model
+section as its .include lines and the deck's circuit once, then takes each candidate by
+alterparam and reset and sends the deck's .control lines again. On the schematic the cells come
+as parametric netlists (build/runs/RUN/netlists/, written with spicelib's SpiceEditor), so every
+size can be altered. One more worker loads the tt_mm section for mismatch and draws sample k by
+`setseed 1000 + k` then reset. An ngspice error, a crash, a missing or unparsed figure, or a run
+that outlives the wall-clock guard fails with the corner, the deck and the candidate named.
 
 ## Tools it needs
 - `signoff`: the project's sign-off command. Its last line is the verdict; only
