@@ -268,9 +268,9 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - covered
    * - W7 the corner workers save no time on ci_steps
      - The plan counts on a load of 0.4 s and an alterparam and reset of 25 ms. With ci_steps
-       (200 replica devices in the banks) a reset re-loads the circuit and costs 0.9 s against a
-       load of 1.85 s, and the transient takes about 16 s a run. 63 simulations cost the same
-       CPU with the workers as with one ngspice process each (runs/worker_benchmark.md).
+       (200 replica devices in the banks) a reset re-loads the circuit and costs 0.89 s against a
+       load of 1.54 s, and the transient takes 15.2 s of a 16.8 s run. 63 simulations took 3 %
+       more CPU with the workers than with one ngspice process each (runs/worker_benchmark.md).
      - low
      - None needed for correctness: the workers repeat and agree with batch runs to the digit.
        The gain the plan expects needs decks whose analyses are short beside a load, such as

@@ -175,6 +175,8 @@ class Worker:
             log.write("\n".join(lines) + "\n")
 
     # candidates
+    # Each run drops the plots of the runs before it ("destroy all"): a worker that keeps them
+    # grows by megabytes a candidate.
     def _apply(self, candidate: dict[str, float]) -> list[str]:
         unknown = sorted(set(candidate) - set(self.defaults))
         if unknown:
@@ -188,7 +190,7 @@ class Worker:
         if self.mismatch:
             raise WorkerError(f"{self.where(label)}: the mismatch worker runs samples only")
         self.start()
-        out = self._send(self._apply(candidate) + ["reset", *self.deck.control], label)
+        out = self._send(self._apply(candidate) + ["destroy all", "reset", *self.deck.control], label)
         self.evaluations += 1
         return self._figures(out, names, label)
 
@@ -202,7 +204,8 @@ class Worker:
         self.start()
         self._waves += 1
         raw = self.folder / f"waves{self._waves}.raw"
-        self._send(self._apply(candidate) + ["reset", *self.deck.control, f"write {raw.name} {' '.join(vectors)}"],
+        self._send(self._apply(candidate) + ["destroy all", "reset", *self.deck.control,
+                                             f"write {raw.name} {' '.join(vectors)}"],
                    label)
         self.evaluations += 1
         if not raw.is_file():
@@ -225,7 +228,8 @@ class Worker:
         if k < 0:
             raise WorkerError(f"{self.where(label)}: sample {k}")
         self.start()
-        commands = self._apply(candidate or {}) + [f"setseed {seed_base + k}", "reset", *self.deck.control]
+        commands = self._apply(candidate or {}) + [f"setseed {seed_base + k}", "destroy all", "reset",
+                                                   *self.deck.control]
         out = self._send(commands, f"{label} sample {k}".strip())
         self.evaluations += 1
         return self._figures(out, names, f"{label} sample {k}".strip())
