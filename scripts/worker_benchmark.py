@@ -288,7 +288,7 @@ def main() -> int:
           "spends most of its time in the transient, so the loads that the workers save are too small a part to "
           "measure on this deck. The pool runs "
           f"the {len(corners)} corners of one candidate before it starts the next, while SimRunner keeps all "
-          f"{args.jobs} slots busy across candidates, so the wall times favour the batch way.", "",
+          f"{args.jobs} slots busy across candidates, which favours the batch way's wall time.", "",
           "## The figures of both ways",
           f"Both ways run the same deck with the same models, so every figure must agree within one unit of the "
           "last digit that ngspice prints (six significant digits).", "",
