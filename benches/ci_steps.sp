@@ -1,57 +1,42 @@
-* ci_steps: sa_ci_cell alone, 8 CI steps from V_top = V_ref + 0.8 V
+* ci_steps: sa_ci_cell alone, 32 CI steps from V_top = V_ref + 0.8 V down to V_ref
 
-.param vref = 0.6
+.param vref = 0.70
 .param vlsbc = 0.205
-.param vcas = 1.2
-.param ibn = 2u
+.param vxt = 0.35
+.param ibn = 3u
 .param ibias = 0.3u
 .param cap_ct = 14
-.param cap_cci = 4.2
+.param cap_cci = 2.8
+* replicas of M_ci, N1 and M_cas in the bias generator (the sizes file's)
+.param rep_ci_w = 0.42
+.param rep_ci_l = 4
+.param rep_n_w = 1
+.param rep_n_l = 2
+.param rep_cas_w = 1
+.param rep_cas_l = 0.5
 
 * supplies and global levels
 VDA VDDA 0 {vdd}
 VDD VDDD 0 {vdd}
 VSS VSS 0 0
 VL VLSBC 0 {vlsbc}
-VC VCAS 0 {vcas}
+VXT VXT 0 {vxt}
 
 * bias generator: one per chip, on its own supply so that VDDA and VDDD carry the cell alone.
-* Each line comes from a bank of 100 replicas of the cell's W and L at the cell's current each,
-* so that its own mismatch is a tenth of one column device's.
-.subckt replica10 d g s b
-XR0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XR1 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XR2 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XR3 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XR4 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XR5 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XR6 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XR7 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XR8 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XR9 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1
-.ends replica10
-.subckt replica100 d g s b
-XG0 d g s b replica10
-XG1 d g s b replica10
-XG2 d g s b replica10
-XG3 d g s b replica10
-XG4 d g s b replica10
-XG5 d g s b replica10
-XG6 d g s b replica10
-XG7 d g s b replica10
-XG8 d g s b replica10
-XG9 d g s b replica10
-.ends replica100
-
+* One replica a line: without mismatch it gives the same bias as the banks of benches/ci_sigma.sp.
 VSB VSUPB 0 {vdd}
 * VBN: N1 sinks ibn, N2 twice that
-IBN VSUPB VBNR {100 * ibn}
-XRN VBNR VBNR VSS VSS replica100
+IBN VSUPB VBNR {ibn}
+XRN VBNR VBNR VSS VSS sky130_fd_pr__nfet_01v8 w={rep_n_w} l={rep_n_l}
 EBN VBN 0 VBNR 0 1
 * VBIAS: M_ci carries ibias when V_ci = V_lsbc
-IBB VSUPB VBIASR {100 * ibias}
-XRB VBIASR VBIASR VLSBC VSS replica100
+IBB VSUPB VBIASR {ibias}
+XRB VBIASR VBIASR VLSBC VSS sky130_fd_pr__nfet_01v8 w={rep_ci_w} l={rep_ci_l}
 EBB VBIAS 0 VBIASR 0 1
+* VCAS: M_cas at ibias with its source on VXT, so that X sits near VXT at every corner
+ICB VSUPB VCASR {ibias}
+XRC VCASR VCASR VXT VSS sky130_fd_pr__nfet_01v8 w={rep_cas_w} l={rep_cas_l}
+ECB VCAS 0 VCASR 0 1
 
 * clock, input and sampling
 VCLK CLK_CI 0 PULSE(0 {vdd} 15n 0.2n 0.2n 34.8n 50n)
@@ -71,18 +56,21 @@ XDUT VDDA VDDD VSS VTOP VCI TCI VCAS VBIAS VLSBC VBN CLK_CI sa_ci_cell
 
 .control
 set num_threads=1
-tran 0.01n 600n 0 0.1n
+tran 0.01n 1800n 0 0.1n
 let lsb = 0.8 / 1024
 let vhalf = v(vdda)[0] / 2
-let steps = 8
+let steps = 32
 
 * bias lines
 meas tran vbias_level find v(vbias) at=100n
 meas tran vbn_level find v(vbn) at=100n
+meas tran vcas_level find v(vcas) at=100n
 let vbias_mv = vbias_level * 1000
 let vbn_mv = vbn_level * 1000
+let vcas_mv = vcas_level * 1000
 echo "vbias_mv = $&vbias_mv"
 echo "vbn_mv = $&vbn_mv"
+echo "vcas_mv = $&vcas_mv"
 
 * V_top at the end of each cycle
 let vtop_end = vector(steps + 1)
@@ -135,8 +123,8 @@ echo "step_mv = $&step_mean"
 echo "spread_lsb = $&spread"
 
 * supply currents over the counted cycles
-meas tran ia_mean avg i(VDA) from=200n to=600n
-meas tran id_mean avg i(VDD) from=200n to=600n
+meas tran ia_mean avg i(VDA) from=200n to=1800n
+meas tran id_mean avg i(VDD) from=200n to=1800n
 let ia_ua = -ia_mean * 1e6
 let id_ua = -id_mean * 1e6
 echo "ia_ua = $&ia_ua"

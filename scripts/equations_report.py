@@ -73,8 +73,9 @@ def main() -> int:
          "## One point each",
          f"Decks tests/cases/ci_loop.sp and tests/cases/reset_noise.sp at {checks.CORNER} on "
          "netlist/sa_ci_cell.spice (schematic), no mismatch. The hand side takes the V_ci node as the MIM "
-         f"plus M_ci's gate: {deck.c_node * 1e15:.2f} fF in the CI phase (2/3 W L Cox) and "
-         f"{deck.c_reset * 1e15:.2f} fF in the reset phase (W L Cox). I_ci, M_ci's (g_m + g_mb) / I_D and "
+         f"plus M_ci's gate: {deck.c_slope * 1e15:.2f} fF for the ramp near the trip (2/3 W L Cox) and "
+         f"{deck.c_charge * 1e15:.2f} fF for a whole step's charge and for the reset noise (W L Cox). "
+         "I_ci, M_ci's (g_m + g_mb) / I_D and "
          "the loop delay t_d (V_ci through V_lsbc to TCI through vdd/2) are read from the same run. "
          "tests/test_equations_sim.py asserts each tolerance.", ""]
     L += checks.table(rows)

@@ -1,4 +1,4 @@
-"""Short report of one signoff run: checks, ci_steps per corner, and its mismatch samples."""
+"""Short report of one signoff run: checks, ci_steps per corner, and ci_sigma's mismatch samples."""
 from __future__ import annotations
 
 import argparse
@@ -9,14 +9,16 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(HERE / "src"))
 
-from sizer import reports, samples, sim  # noqa: E402
+from sizer import netlists, reports, samples, sim  # noqa: E402
 from sizer.equations import LSB, nfet_vth_sigma  # noqa: E402
 
 NAMES = ["each_step_mv", "step_mv", "spread_lsb", "step_ns", "treset_ns", "tcharge_ns", "tci_off_mv",
          "ia_ua", "id_ua"]
-STEPS = 8
-MC_CORNER = "tt_27C_1v80"
+STEPS = 32
+SIGMA_STEPS = 4
+MC_ROWS = {"tt_27C_1v80": "ci_step_sigma", "ss_85C_1v62": "ci_step_sigma_slow"}
 REPLICAS = 100
+CI_PHASE_NS = 35.0
 
 
 def mean(values: list[float]) -> float:
@@ -48,32 +50,32 @@ def corner_table(logs: list[tuple[str, Path]]) -> list[str]:
     return L
 
 
-def mismatch_table(bench: Path, signoff_figure: float) -> list[str]:
-    logs = samples.sample_logs(bench, MC_CORNER)
+def mismatch_table(bench: Path, corner: str, signoff_figure: float, sizes: dict[str, float]) -> list[str]:
+    logs = samples.sample_logs(bench, corner)
     step = samples.summary(samples.per_sample(logs, "step_mv"))
     vbias = samples.summary(samples.per_sample(logs, "vbias_mv"))
     vbn = samples.summary(samples.per_sample(logs, "vbn_mv"))
+    vcas = samples.summary(samples.per_sample(logs, "vcas_mv"))
     voff = samples.summary(samples.per_sample(logs, "tci_off_mv", mean))
     charge = samples.summary(samples.per_sample(logs, "tcharge_ns", max))
-    hand = nfet_vth_sigma(0.42, 1.0, REPLICAS) * 1000
-    device = nfet_vth_sigma(0.42, 1.0) * 1000
-    return ["", f"## ci_steps under mismatch, {step.count} samples at {MC_CORNER}", "",
+    hand = {line: nfet_vth_sigma(sizes[f"{dev}_w"], sizes[f"{dev}_l"], REPLICAS) * 1000
+            for line, dev in (("VBIAS", "mci"), ("VBN", "n1"), ("VCAS", "mcas"))}
+    tail = charge.mean + 4.5 * charge.sigma
+    return ["", f"## ci_sigma under mismatch, {step.count} samples at {corner}", "",
             "Sigma is the sample standard deviation (n - 1), as signoff takes it. V_ci at SW1-off and the "
-            "step are means over the 8 steps of a sample; the charge time is the longest of them. "
-            f"The bias lines come from banks of {REPLICAS} replicas (0.42/1 um each). Hand figure of a bank: "
-            f"the kit's threshold sigma of one 0.42/1 um nfet_01v8, {device:.2f} mV, over "
-            f"sqrt({REPLICAS}).", "",
+            f"step are means over the {SIGMA_STEPS} steps of a sample; the charge time is the longest of them. "
+            f"Each bias line comes from a bank of {REPLICAS} replicas of its cell device; the hand sigma of a "
+            f"bank is the kit's threshold sigma of one such device over sqrt({REPLICAS}).", "",
             "| figure | mean | sigma | sigma / mean | min | max | hand sigma |", "|---|---|---|---|---|---|---|",
             f"| step (mV) | {step.mean:.3f} | {step.sigma:.3f} | {step.relative:.2%} | {step.low:.3f} | {step.high:.3f} | - |",
             f"| V_ci at SW1-off (mV) | {voff.mean:.2f} | {voff.sigma:.2f} | - | {voff.low:.2f} | {voff.high:.2f} | - |",
-            f"| VBIAS (mV) | {vbias.mean:.2f} | {vbias.sigma:.3f} | - | {vbias.low:.2f} | {vbias.high:.2f} | {hand:.3f} |",
-            f"| VBN (mV) | {vbn.mean:.2f} | {vbn.sigma:.3f} | - | {vbn.low:.2f} | {vbn.high:.2f} | {hand:.3f} |",
+            f"| VBIAS (mV) | {vbias.mean:.2f} | {vbias.sigma:.3f} | - | {vbias.low:.2f} | {vbias.high:.2f} | {hand['VBIAS']:.3f} |",
+            f"| VBN (mV) | {vbn.mean:.2f} | {vbn.sigma:.3f} | - | {vbn.low:.2f} | {vbn.high:.2f} | {hand['VBN']:.3f} |",
+            f"| VCAS (mV) | {vcas.mean:.2f} | {vcas.sigma:.3f} | - | {vcas.low:.2f} | {vcas.high:.2f} | {hand['VCAS']:.3f} |",
             f"| longest charge time (ns) | {charge.mean:.2f} | {charge.sigma:.2f} | - | {charge.low:.2f} | {charge.high:.2f} | - |",
-            "", f"signoff's figure for ci_step_sigma: {signoff_figure:.4%}; from the sample logs: "
-            f"{step.relative:.4%}.",
-            "", f"Sigma of VBIAS over sigma of V_ci at SW1-off: {vbias.sigma / voff.sigma:.3f}; "
-            f"of VBN: {vbn.sigma / voff.sigma:.3f}. Bank against one column device: "
-            f"{vbias.sigma / device:.3f} (VBIAS), {vbn.sigma / device:.3f} (VBN)."]
+            "", f"signoff's figure for {MC_ROWS[corner]}: {signoff_figure:.4%}; from the sample logs: "
+            f"{step.relative:.4%}. Charge time, mean + 4.5 sigma: {tail:.2f} ns against the {CI_PHASE_NS:g} ns "
+            "CI phase."]
 
 
 def main() -> int:
@@ -94,11 +96,14 @@ def main() -> int:
         items = check.get("items", [])
         passed = [i["name"] for i in items if i.get("status") == "pass"]
         L.append(f"| {name} | {check['status']} | {len(passed)} of {len(items)} | {', '.join(passed) or '-'} |")
-    bench = run / "spec" / "ci_steps"
     L += ["", "## ci_steps on the extracted sa_ci_cell, per corner", ""]
-    if "spec.ci_step_sigma" not in report["figures"]:
-        raise SystemExit(f"{run}/report.json: no figure spec.ci_step_sigma")
-    L += corner_table(corner_logs(bench)) + mismatch_table(bench, report["figures"]["spec.ci_step_sigma"])
+    L += corner_table(corner_logs(run / "spec" / "ci_steps"))
+    sizes = netlists.read_sizes(root / "sizing" / "column_adc.sizes.toml")["sa_ci_cell"]
+    for corner, row in MC_ROWS.items():
+        figure = f"spec.{row}"
+        if figure not in report["figures"]:
+            raise SystemExit(f"{run}/report.json: no figure {figure}")
+        L += mismatch_table(run / "spec" / "ci_sigma", corner, report["figures"][figure], sizes)
     reports.write(Path(args.output), L)
     return 0
 

@@ -6,7 +6,7 @@ import pytest
 from sizer import bench, equations as eq
 
 ROOT = Path(__file__).resolve().parents[1]
-NAMES = ["each_step_mv", "step_mv", "tci_off_mv", "step_ns", "spread_lsb", "vbias_mv", "vbn_mv"]
+NAMES = ["each_step_mv", "step_mv", "tci_off_mv", "step_ns", "spread_lsb", "vbias_mv", "vbn_mv", "vcas_mv"]
 
 
 @pytest.fixture(scope="module")
@@ -15,10 +15,10 @@ def tt_run(tmp_path_factory):
     return bench.run_bench(ROOT, "ci_steps", "tt_27C_1v80", work, ["sa_ci_cell"], names=NAMES)
 
 
-def test_eight_steps_printed(tt_run):
-    assert len(tt_run["each_step_mv"]) == 8
-    assert len(tt_run["step_ns"]) == 8
-    assert len(tt_run["tci_off_mv"]) == 8
+def test_every_step_printed(tt_run):
+    assert len(tt_run["each_step_mv"]) == 32
+    assert len(tt_run["step_ns"]) == 32
+    assert len(tt_run["tci_off_mv"]) == 32
 
 
 def test_step_mv_is_the_mean_step_printed_once(tt_run):
@@ -27,14 +27,18 @@ def test_step_mv_is_the_mean_step_printed_once(tt_run):
     assert tt_run["step_mv"] == [pytest.approx(sum(steps) / len(steps), abs=2e-4)]
 
 
-# C_ci by hand is the MIM plus M_ci's C_gs in saturation. Junctions, the C_az path and the charge
-# of X and Y are left out and make the simulated step some 5 % larger, so 10 % catches a factor
-# of 2 or a swapped sign.
+# C_ci by hand is the MIM plus M_ci's channel, n W L Cox: V_ci and Y both start a step at 0 and
+# end it at V_ci at SW1-off, so the channel's charge and its depletion charge follow the whole
+# swing (n = 1.3, the spec file's slope factor). Junctions, overlaps and the C_az path are left
+# out, so 10 % catches a factor of 2 or a swapped sign.
+SLOPE_FACTOR = 1.3
+
+
 def test_step_against_hand_calculation(tt_run):
     p = bench.bench_params((ROOT / "benches" / "ci_steps.sp").read_text())
     s = bench.sizes(ROOT, "sa_ci_cell")
     c_t = eq.mim_cap(p["cap_ct"], p["cap_ct"])
-    c_ci = eq.mim_cap(p["cap_cci"], p["cap_cci"]) + eq.cgs_sat(s["mci_w"], s["mci_l"])
+    c_ci = eq.mim_cap(p["cap_cci"], p["cap_cci"]) + SLOPE_FACTOR * eq.cgate(s["mci_w"], s["mci_l"])
     for step_mv, off_mv in zip(tt_run["each_step_mv"], tt_run["tci_off_mv"]):
         # V_ci when SW1 opens lies above V_lsbc by the overshoot V_os > 0
         assert off_mv / 1000 > p["vlsbc"]
@@ -55,16 +59,19 @@ def test_bias_lines_are_printed_once(tt_run):
 
 def test_stretched_deck():
     text = (ROOT / "benches" / "ci_steps.sp").read_text()
-    long = bench.stretched(text, 32)
-    assert "let steps = 32" in long and "let steps = 8" not in long
-    assert "tran 0.01n 1800n 0 0.1n" in long
-    assert long.count("from=200n to=1800n") == 2
+    short = bench.stretched(text, 8)
+    assert "let steps = 8" in short and "let steps = 32" not in short
+    assert "tran 0.01n 600n 0 0.1n" in short
+    assert short.count("from=200n to=600n") == 2
+    assert bench.stretched(short, 32) == text
 
 
 @pytest.mark.parametrize("text, steps", [("let steps = 8\ntran 0.01n 600n\n", 32),
                                          ("tran 0.01n 600n\nfrom=200n to=600n\n", 32),
                                          ("let steps = 8\nfrom=200n to=600n\n", 32),
-                                         ("let steps = 8\ntran 0.01n 600n\nfrom=200n to=600n\n", 0)])
+                                         ("let steps = 8\ntran 0.01n 600n\nfrom=200n to=600n\n", 0),
+                                         ("let steps = 8\ntran 0.01n 650n\nfrom=200n to=600n\n", 32),
+                                         ("let steps = 8\nlet steps = 8\ntran 0.01n 600n\nfrom=200n to=600n\n", 32)])
 def test_stretch_of_a_garbled_deck_fails(text, steps):
     with pytest.raises(Exception):
         bench.stretched(text, steps)
@@ -87,3 +94,38 @@ def test_bench_params_suffixes():
 def test_bad_corner_name_fails(name):
     with pytest.raises(Exception, match="not of the form"):
         bench.parse_corner(name)
+
+
+# the bias generator's replicas are the cell's devices, and both cell decks agree
+REPLICAS = {"rep_ci": "mci", "rep_n": "n1", "rep_cas": "mcas"}
+SHARED = ["vref", "vlsbc", "vxt", "ibn", "ibias", "cap_ct", "cap_cci"]
+
+
+@pytest.mark.parametrize("deck", ["ci_steps", "ci_sigma"])
+def test_replicas_have_the_cell_sizes(deck):
+    p = bench.bench_params((ROOT / "benches" / f"{deck}.sp").read_text())
+    s = bench.sizes(ROOT, "sa_ci_cell")
+    for replica, device in REPLICAS.items():
+        assert (p[f"{replica}_w"], p[f"{replica}_l"]) == (s[f"{device}_w"], s[f"{device}_l"]), replica
+
+
+def test_cell_decks_share_their_levels():
+    steps = bench.bench_params((ROOT / "benches" / "ci_steps.sp").read_text())
+    sigma = bench.bench_params((ROOT / "benches" / "ci_sigma.sp").read_text())
+    for name in SHARED:
+        assert steps[name] == sigma[name], name
+
+
+def test_sigma_deck_banks_hold_100_replicas_each():
+    text = (ROOT / "benches" / "ci_sigma.sp").read_text()
+    bank10 = text[text.index(".subckt bank10"):text.index(".ends bank10")]
+    bank100 = text[text.index(".subckt bank100"):text.index(".ends bank100")]
+    assert sum(1 for line in bank10.splitlines() if line.startswith("XR")) == 10
+    assert sum(1 for line in bank100.splitlines() if line.startswith("XG") and "bank10" in line) == 10
+    for line in ("XRN VBNR VBNR VSS VSS bank100", "XRB VBIASR VBIASR VLSBC VSS bank100", "XRC VCASR VCASR VXT VSS bank100"):
+        assert line in text
+    assert "mult" not in text.lower()
+
+
+def test_vcas_sits_a_gate_source_voltage_above_vxt(tt_run):
+    assert 0.35e3 + 400 < tt_run["vcas_mv"][0] < 0.35e3 + 900

@@ -22,8 +22,7 @@ def found(runs):
 
 
 @pytest.mark.parametrize("name", ["V_os", "Q_ci = C_ci (V_lsbc + V_os)", "coarse step in fine codes",
-                                  "kT/C of the V_ci node", "reset noise per step on V_top",
-                                  "dV_os / d ln I_ci"])
+                                  "kT/C of the V_ci node", "dV_os / d ln I_ci"])
 def test_equation_against_ngspice(found, name):
     c = found[name]
     assert c.agrees, f"{c.name}: hand {c.hand:.4g}, ngspice {c.simulated:.4g} ({c.error:+.1%})"

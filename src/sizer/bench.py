@@ -81,20 +81,29 @@ def replace_once(text: str, old: str, new: str, where: str = "deck") -> str:
 TRAN = re.compile(r"^tran (\S+) (\d+)n(.*)$", re.MULTILINE)
 
 
+STEPS = re.compile(r"^let steps = (\d+)$", re.MULTILINE)
+
+
 def stretched(text: str, steps: int, where: str = "benches/ci_steps.sp") -> str:
-    """ci_steps run for `steps` CI steps instead of 8: the loop count, the transient's stop
-    time and the current window follow."""
+    """A CI-step deck run for `steps` steps instead of its own count: the loop count, the
+    transient's stop time and the current window follow."""
     if steps < 1:
         raise sim.SimError(f"{where}: {steps} steps")
-    stop = 200 + 50 * steps
-    text = replace_once(text, "let steps = 8", f"let steps = {steps}", where)
+    counts = STEPS.findall(text)
+    if len(counts) != 1:
+        raise sim.SimError(f"{where}: expected one 'let steps = N', found {len(counts)}")
+    own, stop = 200 + 50 * int(counts[0]), 200 + 50 * steps
+    text = STEPS.sub(f"let steps = {steps}", text)
     found = TRAN.findall(text)
     if len(found) != 1:
         raise sim.SimError(f"{where}: expected one tran line, found {len(found)}")
+    if int(found[0][1]) != own:
+        raise sim.SimError(f"{where}: the tran stops at {found[0][1]} ns, not at {own} ns for {counts[0]} steps")
     text = TRAN.sub(lambda m: f"tran {m.group(1)} {stop}n{m.group(3)}", text)
-    if "from=200n to=600n" not in text:
-        raise sim.SimError(f"{where}: no current window 'from=200n to=600n'")
-    return text.replace("from=200n to=600n", f"from=200n to={stop}n")
+    window = f"from=200n to={own}n"
+    if window not in text:
+        raise sim.SimError(f"{where}: no current window '{window}'")
+    return text.replace(window, f"from=200n to={stop}n")
 
 
 # Benches at every corner through the corner workers

@@ -1,13 +1,19 @@
 * ci_loop: sa_ci_cell with C_T split into C_L and C_R, for the equations' checks
 
-.param vref = 0.6
+.param vref = 0.70
 .param vlsbc = 0.205
-.param vcas = 1.2
-.param ibn = 2u
+.param vxt = 0.35
+.param ibn = 3u
 .param ibias = 0.3u
+.param rep_ci_w = 0.42
+.param rep_ci_l = 4
+.param rep_n_w = 1
+.param rep_n_l = 2
+.param rep_cas_w = 1
+.param rep_cas_l = 0.5
 .param cap_cl = 13.315
 .param cap_cr = 4.2
-.param cap_cci = 4.2
+.param cap_cci = 2.8
 .param ramp_codes = 16
 .param ramp_lsb = 8m
 
@@ -16,20 +22,23 @@ VDA VDDA 0 {vdd}
 VDD VDDD 0 {vdd}
 VSS VSS 0 0
 VL VLSBC 0 {vlsbc}
-VC VCAS 0 {vcas}
+VXT VXT 0 {vxt}
 
-* one buffered replica a bias line: without mismatch a bank of 100 gives the same bias
+* one buffered replica a bias line, as in benches/ci_steps.sp
 VSB VSUPB 0 {vdd}
 IBN VSUPB VBNR {ibn}
-XRN VBNR VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XRN VBNR VBNR VSS VSS sky130_fd_pr__nfet_01v8 w={rep_n_w} l={rep_n_l}
 EBN VBN 0 VBNR 0 1
 IBB VSUPB VBIASR {ibias}
-XRB VBIASR VBIASR VLSBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XRB VBIASR VBIASR VLSBC VSS sky130_fd_pr__nfet_01v8 w={rep_ci_w} l={rep_ci_l}
 EBB VBIAS 0 VBIASR 0 1
+ICB VSUPB VCASR {ibias}
+XRC VCASR VCASR VXT VSS sky130_fd_pr__nfet_01v8 w={rep_cas_w} l={rep_cas_l}
+ECB VCAS 0 VCASR 0 1
 
-* M_ci's twin at V_ci = V_lsbc, for gm, gmb and I_D
-VYM YM 0 0.65
-XMT YM VBIAS VLSBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+* M_ci's twin at V_ci = V_lsbc with its drain near X, for gm, gmb and I_D
+VYM YM 0 0.33
+XMT YM VBIAS VLSBC VSS sky130_fd_pr__nfet_01v8 w={rep_ci_w} l={rep_ci_l}
 
 * clock, input and sampling
 VCLK CLK_CI 0 PULSE(0 {vdd} 15n 0.2n 0.2n 34.8n 50n)
