@@ -74,7 +74,7 @@ def test_build_writes_header_and_numbers(tmp_path):
     assert not any("{" in l for l in body)
     params = (dst / "layout" / "params.tcl").read_text()
     assert params.startswith("# Generated file")
-    assert "set sa_ci_cell(mci_l) 1" in params
+    assert "set sa_ci_cell(mci_l) 4" in params
     assert len(written) == 2
 
 

@@ -66,7 +66,7 @@ def test_locked_rows_come_first_with_their_limits(real):
 def test_project_rows_follow(real):
     sigma = real.row("ci_step_sigma")
     assert (sigma.samples, sigma.statistic, sigma.max, sigma.min) == (40, "sigma/mean", 0.01, None)
-    assert sigma.bench == "ci_steps" and sigma.cell == "sa_ci_cell"
+    assert sigma.bench == "ci_sigma" and sigma.cell == "sa_ci_cell"
     assert sigma.source == ROOT / "signoff" / "column_adc.toml"
 
     slow = real.row("step_sigma_slow_corner")
