@@ -73,7 +73,7 @@ def test_project_rows_follow(real):
     assert slow.corners == ("ss_85C_1v62",)
     assert real.corners_of(slow) == (real.corner("ss_85C_1v62"),)
     assert real.rows[-1].name == "step_sigma_slow_corner"
-    assert real.benches == ("ci_steps",)
+    assert real.benches == ("ci_steps", "ci_sigma")
 
 
 def test_corners_of_each_kind_of_row(real):
