@@ -13,7 +13,7 @@ from sizer import bench, reports, sim  # noqa: E402
 from sizer.equations import LSB  # noqa: E402
 
 STEPS = 32
-CORNERS = ["tt_27C_1v80", "ss_0C_1v62"]
+CORNERS = ["tt_27C_1v80", "ss_0C_1v62", "ff_85C_1v98"]
 MCAS = "XMCAS VTOP VCAS X VSS"
 
 
