@@ -18,8 +18,8 @@ WATCHED = reports.WATCHED + ("src", "tests", "spec")
 
 
 def monte_carlo(work: Path, jobs: int) -> tuple[samples.Summary, samples.Summary]:
-    """40 samples of ci_steps on the schematic at tt_27C_1v80, through signoff sim."""
-    cmd = ["signoff", "sim", "signoff/column_adc.toml", "ci_steps", "--schematic", "--samples", str(SAMPLES),
+    """40 samples of ci_sigma on the schematic at tt_27C_1v80, through signoff sim."""
+    cmd = ["signoff", "sim", "signoff/column_adc.toml", "ci_sigma", "--schematic", "--samples", str(SAMPLES),
            "--corner", checks.CORNER, "-j", str(jobs), "--out", str(work)]
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     # signoff sim exits 1 when a row is missed, as ci_step_sigma is on this cell; the samples
@@ -27,7 +27,7 @@ def monte_carlo(work: Path, jobs: int) -> tuple[samples.Summary, samples.Summary
     ended = p.stdout.rstrip().splitlines()[-1:] if p.stdout.strip() else []
     if p.returncode not in (0, 1) or not ended or not ended[0].startswith("Not a sign-off."):
         raise sim.SimError(f"{' '.join(cmd)} exited {p.returncode}: {(p.stderr or p.stdout).strip()[-400:]}")
-    logs = samples.sample_logs(work / "spec" / "ci_steps", checks.CORNER)
+    logs = samples.sample_logs(work / "spec" / "ci_sigma", checks.CORNER)
     if len(logs) != SAMPLES:
         raise sim.SimError(f"{work}: {len(logs)} samples, not {SAMPLES}")
     step = samples.summary(samples.per_sample(logs, "step_mv"))
@@ -54,7 +54,7 @@ def main() -> int:
     spec = specfile.load(ROOT / "spec" / "column_adc.toml")
 
     runs = checks.run_cases(ROOT, work / "cases")
-    deck = checks.deck_inputs(ROOT)
+    deck = checks.deck_inputs(ROOT, spec.budget["slope_factor"])
     rows = checks.comparisons(runs, deck)
     bad = [c.name for c in rows if not c.agrees]
     if bad:
@@ -64,7 +64,7 @@ def main() -> int:
     sizes = bench.sizes(ROOT, "sa_ci_cell")
     params = bench.bench_params((ROOT / "benches" / "ci_steps.sp").read_text())
     point = simulated_point(runs, deck)
-    bias = eq.nfet_vth_sigma(0.42, 1.0, 100)
+    bias = eq.nfet_vth_sigma(sizes["mci_w"], sizes["mci_l"], 100)
     fitted = eq.step_mismatch(point, sizes, params["cap_cci"], params["cap_ct"], bias)
     step, off = monte_carlo(work / "monte_carlo", args.jobs)
 
@@ -86,7 +86,7 @@ def main() -> int:
           f"(n = {spec.budget['slope_factor']:g}), the square law for the sinks, t_d = "
           f"{hand_point.t_d * 1e9:g} ns split evenly over the two stages and held fixed. The second column takes "
           "gm/I_D, (g_m + g_mb) / I_D, the stage delays and b from the run above. M_cas, P1 and P2 and the logic "
-          "are in neither. The Monte Carlo run is signoff sim of benches/ci_steps.sp on the schematic, "
+          "are in neither. The Monte Carlo run is signoff sim of benches/ci_sigma.sp on the schematic, "
           f"{SAMPLES} samples at {checks.CORNER}, the bias lines from banks of 100 replicas "
           "(sigma with n - 1).", "",
           "| source | hand (sizer budget) | with the simulated operating point |", "|---|---|---|"]

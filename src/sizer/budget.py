@@ -140,7 +140,7 @@ def committed_mismatch(spec, root: Path) -> tuple[eq.LoopPoint, dict[str, float]
             raise BudgetError(f"benches/ci_steps.sp: no .param {key}")
     c_ci = eq.mim_cap(params["cap_cci"], params["cap_cci"]) + eq.cgs_sat(sizes["mci_w"], sizes["mci_l"])
     point = hand_point(spec, sizes, params, c_ci)
-    bias = eq.nfet_vth_sigma(0.42, 1.0, int(_need(spec.budget, "bias_replicas", "budget")))
+    bias = eq.nfet_vth_sigma(sizes["mci_w"], sizes["mci_l"], int(_need(spec.budget, "bias_replicas", "budget")))
     return point, eq.step_mismatch(point, sizes, params["cap_cci"], params["cap_ct"], bias)
 
 

@@ -7,7 +7,7 @@ put through sign-off on its own, with its row 3 still open; the other blocks fol
 sizing tool", whose budget sheet is section 1.4). Figures name the run that made them, and the
 design review table follows every finding to its test or run.
 
-## 1. sa_ci_cell: first cut
+## 1. sa_ci_cell
 
 ### 1.1 Circuit
 Schematic: templates/sa_ci_cell.spice; sizes: sizing/column_adc.sizes.toml, section [sa_ci_cell].
@@ -18,20 +18,20 @@ The charge path runs from VTOP through M_cas (gate VCAS) to X, through SW1 (gate
 through M_ci (gate VBIAS) to VCI. SW1 sits behind the cascode, so its charge does not follow
 V_top. C_az's left plate AZL takes VLSBC in the reset phase and VCI in the CI phase. Stage 1 of
 the CI comparator (P1, N1) is auto-zeroed through SAZ in every reset phase. Stage 2 (P2, N2) is
-skewed low, with N2 wider than N1, so that TASY rests low and rises when VCI passes VLSBC.
+skewed low, with N2 twice N1, so that TASY rests low and rises when VCI passes VLSBC.
 
 | device | W/L (um) | role |
 |---|---|---|
-| M_cas (XMCAS) | 0.42/0.5 | cascode, gate VCAS; drain VTOP, source X |
+| M_cas (XMCAS) | 1/0.5 | cascode, gate VCAS; drain VTOP, source X |
 | SW1 (XSW1) | 0.42/0.15 | X to Y, gate TCI; behind the cascode |
-| M_ci (XMCI) | 0.42/1.0 | charging device, gate VBIAS; drain Y, source VCI |
+| M_ci (XMCI) | 0.42/4 | charging device, gate VBIAS; drain Y, source VCI |
 | SW2 (XSW2) | 0.42/0.15 | resets VCI to VSS while CLK_CI is low |
 | SL (XSL) | 0.42/0.15 | C_az left plate AZL to VLSBC while CLK_CI is low |
 | SC (XSC) | 0.42/0.15 | AZL to VCI while CLKD (CLK_CI delayed) is high |
 | C_az (XCAZ) | MIM 5.5 x 5.5 | 63.8 fF; top plate on AZR (the high-impedance side) |
-| P1, N1 | 0.84/0.5, 0.42/1.0 | stage 1: PMOS input, sink on VBN (2 uA) |
+| P1, N1 | 0.84/0.5, 1/2 | stage 1: PMOS input, sink on VBN (3 uA) |
 | SAZ (XSAZ) | 0.42/0.15 | stage 1 auto-zero, AZR to O1, while CLK_CI is low |
-| P2, N2 | 0.84/0.5, 0.84/1.0 | stage 2; N2 twice N1, so TASY rests low |
+| P2, N2 | 0.84/0.5, 2/2 | stage 2; N2 twice N1, so TASY rests low |
 | logic | 0.42/0.15 N, 0.84/0.15 P | two inverters (CLKB, CLKD), three NOR2 (the T_ci latch) |
 
 The T_ci latch: F = CLK_CI and (TASY or F); TCI = CLK_CI and not F. CLK_CI's rise sets TCI
@@ -39,28 +39,36 @@ The T_ci latch: F = CLK_CI and (TASY or F); TCI = CLK_CI and not F. CLK_CI's ris
 TCI are held low, so SW1 is never on while SW2 resets V_ci. F holds TCI low after TASY fires,
 so a kick on V_ci cannot reopen the charge path within one step.
 
-### 1.2 Reasoning against the budget sheet
-- Step: 25 mV on V_top = C_ci,node * (V_lsbc + V_os) / C_T. With C_T = 400 fF and C_ci = 37.8 fF
-  (MIM 4.2 x 4.2 um) plus M_ci's C_gs (2.3 fF), V_ci at SW1 off is 236 mV on the schematic at tt:
-  V_lsbc = 205 mV (a bench value), V_os = 31 mV (runs/review_cases.md, case 3 table).
-- M_ci: its source is V_ci, so its current falls as V_ci rises: fast at the start, slow at the
-  end, which keeps V_os small. The bench's bias generator holds replicas of M_ci with their
-  sources on VLSBC at 0.3 uA each: I_ci = 0.3 uA at V_ci = V_lsbc at every corner, so V_os
-  follows the loop delay over corners. Section 3 gives the overshoot's equation. L = 1 um
-  keeps the drain (Y) dependence small; a longer L adds gate capacitance to the V_ci node
-  (2/3 W L Cox = 2.3 fF now).
-- M_cas: 0.42/0.5 um. X sits near 0.5 V in the CI phase (VCAS = 1.2 V); V_top must stay above
-  X plus M_cas's saturation voltage down to V_ref = 0.6 V. The step shrinks by 0.1 mV over the last
-  three steps near V_ref at tt (runs/cascode_study.md): the cascode's headroom ends there. At fast,
-  hot corners it ends earlier (design review R15).
-- SW2: 0.42/0.15 um resets V_ci to within 0.8 mV in 0.86 ns at tt and 1.26 ns at ss, 85 C, 1.62 V
-  (runs/review_cases.md), against a budget of 15 ns (tau <= 2 ns).
-- CI comparator: stage 1 (auto-zeroed) and stage 2, with sinks of 2 uA and 4 uA from VBN; stage 2
-  carries P2's 2 uA while TASY is low and 4 uA once it fires: 4 to 6 uA by hand. Mean VDDA current
-  of the cell over the coarse phase: 4.3 uA at tt on the schematic (runs/review_cases.md), against
-  a budget of 8 uA. CLK_CI rise to TCI fall (charge plus loop delay) is 16.0 ns at tt and 17.2 ns
-  at ss, 85 C, 1.62 V, against a budget of 25 + 5 ns.
-- C_az = 63.8 fF, above the 60 fF that row 1's noise budget asks for.
+The bench levels that are design choices: V_ref = 0.70 V, V_lsbc = 205 mV, I_ci = 0.3 uA at
+V_ci = V_lsbc, the sinks' 3 uA (N1) and 6 uA (N2), VXT = 0.35 V, C_ci a 2.8 x 2.8 um MIM (17.4 fF)
+and C_T a 14 x 14 um MIM (400 fF).
+
+### 1.2 Reasoning
+- Step: Q_ci / C_T with Q_ci = C_ci,node (V_lsbc + V_os). M_ci's channel is now a large part of
+  the V_ci node: over a step V_ci and Y both swing from 0 to V_ci at SW1-off, so the channel and
+  its depletion charge add n W L Cox, about 18 fF, to the 17.4 fF MIM (section 3.1). The
+  extracted step is 25.11 mV at tt_27C_1v80 (runs/signoff-2026-12-22-row3.md).
+- M_ci: its source is V_ci, so its current falls as V_ci rises, fast at the start and slow at the
+  end, which keeps V_os small. Row 3 is set by M_ci's threshold through V_os (design review R13).
+  At 0.42/1 um it gave 1.0 % of the step's 1.16 % on the schematic. At 0.42/4 um its threshold
+  sigma is 4.2 mV instead of 9.6 mV and it runs at a lower g_m/I_D, so its current spreads less.
+  The wider and shorter alternative of the same area (2/2) adds as much gate capacitance for a
+  smaller gain, because a wide device sits deeper in weak inversion.
+- Bias lines: replicas of M_ci (source on VLSBC) at 0.3 uA set VBIAS, so I_ci = 0.3 uA at
+  V_ci = V_lsbc at every corner. A replica of N1 at 3 uA sets VBN. A replica of M_cas at 0.3 uA
+  with its source on VXT sets VCAS, so X sits near VXT at every corner (design review R15).
+- X and the headroom: M_ci must stay saturated at the trip (Y above V_ci at SW1-off, about
+  250 mV, by some 0.1 V), and M_cas must stay saturated down to the bottom of the span
+  (V_top = V_ref). With a fixed VCAS of 1.2 V, X moved with M_cas's threshold and the step fell
+  over the last steps at fast, hot corners. VXT = 0.35 V and V_ref = 0.70 V leave M_cas about
+  0.35 V at the bottom of the span. The plan gives V_ref as about 0.55 to 0.65 V, so 0.70 V is a
+  little above it. Lower VXT or lower V_ref moved the spread up on the extracted cell.
+- CI comparator: sinks of 3 uA (N1, 1/2 um) and 6 uA (N2, 2/2 um). The larger current shortens
+  the loop delay, and the larger sinks cut their current mismatch, which moves the delay and so
+  V_os. Mean VDDA current 5.9 to 6.7 uA over the 21 corners, within the cell's 8 uA share.
+- SW2: 0.42/0.15 um resets V_ci to within 0.8 mV in 2.1 to 3.8 ns over the corners, against the
+  15 ns reset phase. The V_ci node is larger than before, by M_ci's channel.
+- C_az = 63.8 fF, above the 60 fF that row 1's noise budget asks for (section 3.2).
 - Auto-zero switch: NMOS only. AZR sits at VDDA - |V_gs(P1)|, about a PMOS threshold below VDDA,
   where an NMOS with its gate at VDDD conducts and a PMOS of the same size hardly does
   (architecture 1.4, headroom).
@@ -71,48 +79,47 @@ so a kick on V_ci cannot reopen the charge path within one step.
 The cascode node X floats while SW1 is open and creeps up through M_cas (subthreshold), drawing
 charge from C_T. Between steps it creeps for about 34 ns; through a 200 ns sample phase it creeps
 higher, and that charge comes from VIN, not from C_T, so the first step takes less from C_T.
-With CLK_CI held low through the sample phase, the first step is 0.29 mV (0.37 LSB) smaller than
-the others at tt and the 32-step spread is 0.39 LSB instead of 0.13 LSB (runs/cascode_study.md,
-variant late_clock).
+With CLK_CI held low through the sample phase, the first step is 0.48 mV (0.61 LSB) smaller than
+the others at tt on the schematic and the 32-step spread is 0.65 LSB instead of 0.09 LSB
+(runs/cascode_study.md, variant late_clock).
 Choice: CLK_CI runs through the sample phase too (four cycles of 50 ns; the sample switch opens
 at the end of a cycle). X and the comparator's auto-zero then start every counted step from the
 same state. The timing plan's phase lengths are unchanged. The CI steps during sampling draw
-their charge from VIN through the sampling switch; they end about 16 ns into each CI phase, so
-V_top settles for some 19 ns before the switch opens. The sample switch must be sized for this
+their charge from VIN through the sampling switch; on the extracted cell they end about 22 ns
+(tt) to 25 ns (ss, 85 C, 1.62 V) into each CI phase, so V_top settles for some 10 ns before the
+switch opens. The sample switch must be sized for this
 (design review R14).
 
 ### 1.4 Benches of the cell
-benches/ci_steps.sp runs the cell alone for eight steps from V_top = V_ref + 0.8 V, with
-V_ref = 0.6 V. C_T (14 x 14 um) and C_ci (4.2 x 4.2 um) are cap_mim_m3_1 in the bench. VCAS,
-VLSBC, the clock and the input are ideal sources, and the sample switch is an ideal switch.
-CLK_CI runs from t = 0 (section 1.3); the sample switch opens at 199.5 ns, and cycle k of the
-coarse phase ends at 200 + 50 k ns.
+benches/ci_steps.sp runs the cell alone for 32 steps from V_top = V_ref + 0.8 V down to V_ref,
+at every corner. benches/ci_sigma.sp runs 4 steps for the mismatch rows, with the planned
+15 ns / 35 ns phases. C_T and C_ci are cap_mim_m3_1 in the benches. VLSBC, VXT, the clock and
+the input are ideal sources, and the sample switch is an ideal switch. CLK_CI runs from t = 0
+(section 1.3); the sample switch opens at 199.5 ns, and cycle k of the coarse phase ends at
+200 + 50 k ns.
 
-| figure | what the deck prints |
+| figure | what the decks print |
 |---|---|
-| vtop_k | V_top 0.1 ns before the end of cycle k, k = 0 to 8 |
+| vtop_k | V_top 0.1 ns before the end of cycle k |
 | each_step_mv | step k = V_top(k-1) - V_top(k), one line a step |
-| step_mv | the mean of the eight steps, once a run (a mismatch statistic needs one value a sample) |
-| spread_lsb | (max - min) of the eight steps / LSB |
+| step_mv | the mean of the steps, once a run (a mismatch statistic needs one value a sample) |
+| spread_lsb | (max - min) of the steps / LSB |
 | treset_ns | CLK_CI fall until V_ci is within 0.8 mV of its value at the end of the reset phase |
 | tcharge_ns | CLK_CI rise until TCI falls through vdd/2 |
 | step_ns | treset_ns + tcharge_ns, as row 2 defines a step |
 | tci_off_mv | V_ci when TCI falls (V_lsbc + V_os) |
-| vbias_mv, vbn_mv | the two bias lines |
-| ia_ua, id_ua | mean VDDA and VDDD current of the cell over the eight counted cycles |
+| vbias_mv, vbn_mv, vcas_mv | the three bias lines |
+| ia_ua, id_ua | mean VDDA and VDDD current of the cell over the counted cycles |
 
 The bias generator is one per chip, so its mismatch is no column mismatch. It runs on its own
-supply, so VDDA and VDDD carry the cell's current alone. VBIAS comes from 100 replicas of M_ci
-(0.42/1 um, source on VLSBC) at 0.3 uA each, VBN from 100 replicas of N1 (0.42/1 um) at 2 uA
-each, each bank buffered onto its line. The replicas are repeated instances, ten subcircuits of
-ten devices, so that each line's own mismatch is a tenth of one column device's: the kit gives
-one 0.42/1 um nfet_01v8 a threshold sigma of 9.59 mV, and a bank 0.96 mV. Under mismatch at
-tt_27C_1v80 the banks gave VBIAS a sigma of 0.92 mV and VBN 0.96 mV over 40 samples, against
-3.32 mV for V_ci at SW1-off (runs/signoff-2026-12-22.md). Raised by 2 mV, VBIAS moves the step
-by 0.032 mV per mV and VBN by -0.008 mV per mV, so the banks contribute 0.12 % and 0.03 % to the step's
-sigma/mean, against 1.22 % and 0.30 % for one replica each (runs/bias_share.md). The review's
-Monte Carlo split had found 1.27 % for the one VBIAS replica of the earlier bench. Without
-mismatch a bank and one replica give the same bias to the microvolt (runs/transient_tolerance.md).
+supply, so VDDA and VDDD carry the cell's current alone. In ci_sigma each line comes from a bank
+of 100 replicas of its cell device, repeated instances in ten subcircuits of ten, so that the
+line's own mismatch is a tenth of one column device's. Over 40 samples at tt_27C_1v80 the banks
+gave VBIAS a sigma of 0.40 mV (hand 0.42 mV), VBN 0.32 mV (0.30 mV) and VCAS 0.83 mV (0.72 mV)
+(runs/signoff-2026-12-22-row3.md). ci_steps, which runs at corners without mismatch, takes one
+replica a line: without mismatch a bank and one replica give the same bias to the microvolt, and
+a 32-step run takes 7 s instead of some 60 s. A test keeps the replicas' sizes equal to the
+cell's and the two decks' levels equal.
 
 The banks made a run about seven times longer, so we looked at the transient's tolerances. The
 default charge tolerance (chgtol = 1e-14 C) is 25 mV on C_T, and it, not the time step, set the
@@ -124,26 +131,23 @@ default tolerances) was off by up to 32 uV, and read the 32-step spread at ff_85
 (runs/transient_tolerance.md). Figures from before this change (runs/signoff-first-cell.md)
 carry the older error.
 
-### 1.5 First-cut figures (schematic)
-| figure | tt_27C_1v80 | ss_0C_1v62 | run |
+### 1.5 Figures after extraction
+signoff extracts the drawn cell and runs both decks on it (runs/signoff-2026-12-22-row3.md).
+
+| figure | value | where | limit |
 |---|---|---|---|
-| step (mean, mV) | 25.10 | 25.44 | runs/review_cases.md |
-| spread over 32 steps, V_ref + 0.8 V to V_ref (LSB) | 0.13 | 0.10 | runs/cascode_study.md |
-| spread with M_cas shorted (LSB) | 0.81 | 0.56 | runs/cascode_study.md |
-| CLK_CI rise to TCI fall (ns) | 16.0 | 16.2 | runs/review_cases.md |
+| step, mean of 32 (mV) | 23.96 to 26.32 | ff_0C_1v98 to ss_85C_1v62 | (trimmed in the slice) |
+| spread over 32 steps (LSB) | 0.187 | ss_85C_1v62, worst | 0.30 |
+| step time (ns) | 28.61 | ss_85C_1v62, worst | 50 |
+| step sigma / mean, 40 samples | 0.79 % | tt_27C_1v80 | 1 % (cell share 0.5 %) |
+| step sigma / mean, 40 samples | 0.78 % | ss_85C_1v62 | 1 % |
+| longest charge time, mean + 4.5 sigma (ns) | 23.7, 26.7 | tt_27C_1v80, ss_85C_1v62 | 35 (CI phase) |
+| VDDA current (uA) | 5.9 to 6.7 | over the corners | 8 (cell share) |
 
-### 1.6 After extraction
-signoff extracts the drawn cell (layout/sa_ci_cell.tcl, 11.11 x 25.02 um, 41.7 fF of wiring) and
-runs ci_steps on it at all 21 corners (runs/signoff-2026-12-22.md). At tt_27C_1v80 the step grows from
-25.10 mV to 28.56 mV and CLK_CI rise to TCI fall from 16.0 ns to 22.8 ns: the V_ci node gains
-capacitance. In the extracted netlist VCI has 1.87 fF to VSS and 0.49 fF to AZL; AZL, which joins
-VCI in the CI phase, has 2.55 fF to VSS (C_az's bottom plate) and 3.27 fF to AZR beside C_az.
-The V_lsbc trim and the layout-aware sizing pass (architecture 3.6) re-centre the step; the
-plates of C_az may be swapped (bottom plate on AZR), which moves 2.55 fF off the charge node.
-
-### 1.7 Layout
+### 1.6 Layout
 layout/sa_ci_cell.tcl draws the cell with the kit's device generators from layout/params.tcl and
-places devices by their drawn bounding boxes. The cell is 11.11 x 25.02 um. From the bottom:
+places devices by their drawn bounding boxes, so it follows the sizes. The cell is 11.11 um wide
+(294 um2 with the present sizes). From the bottom:
 
 | band | holds |
 |---|---|
@@ -162,27 +166,30 @@ SW2's drain to VCI, and tests/faults/open_sw2.patch deletes it. MCAS_GAP is a bo
 channel, from the VTOP via's met1 to the X pad, that no other met1 comes within 0.14 um of, so
 a met1 rectangle there shorts VTOP to X for the cascode-short fault.
 
-### 1.8 Crossings
+### 1.7 Crossings
 ci_steps ran once on the extracted cell at the crossings that the specification's ranges allow,
 outside CI (studies/crossings.toml, runs/crossings.md). Each held the cell's own limits.
 
 | crossing | step (mV) | spread (LSB) | worst step time (ns) | VDDA (uA) |
 |---|---|---|---|---|
-| tt_27C_1v80, for reference | 28.559 | 0.0090 | 23.84 | 4.05 |
-| ss_0C_1v62, res and cap high | 28.766 | 0.0077 | 26.75 | 3.75 |
-| ss_0C_1v62, res and cap low | 29.399 | 0.0115 | 23.34 | 3.94 |
-| ff_85C_1v62, res and cap low | 29.208 | 0.0077 | 21.79 | 4.09 |
-| ff_85C_1v62, res and cap high | 28.665 | 0.0064 | 25.33 | 3.89 |
+| tt_27C_1v80, for reference | 25.108 | 0.138 | 24.44 | 6.35 |
+| ss_0C_1v62, res and cap high | 24.834 | 0.120 | 27.66 | 5.95 |
+| ss_0C_1v62, res and cap low | 27.869 | 0.185 | 25.11 | 6.22 |
+| ff_85C_1v62, res and cap low | 26.625 | 0.191 | 23.29 | 6.29 |
+| ff_85C_1v62, res and cap high | 23.853 | 0.127 | 25.91 | 6.04 |
 
-The capacitor corner moves C_ci and C_T together, but not the node's fixed parasitic
-capacitance, so the step moves by 2.2 % between cap high and cap low at ss. The V_lsbc trim
-takes this out.
+The capacitor corner moves the MIMs, C_ci and C_T together, but not M_ci's channel, which is now
+about half of the V_ci node. The step therefore moves by 12 % between cap high and cap low at
+ss_0C_1v62, where the first cell moved by 2.2 %. With the 21 corners of the specification the
+step spans 23.96 to 26.32 mV, within the trim's -7.2 % to +6.3 % of 25 mV; the crossing with
+capacitors low is 11 % above 25 mV, outside it (design review W8).
 
-### 1.9 Under mismatch
-The project row ci_step_sigma takes the sigma/mean of step_mv over 40 samples at tt_27C_1v80 on
-the extracted cell. It reads 1.61 % against 1 % (runs/signoff-2026-12-22.md), so it stays
-on the pending list until the cell is redesigned for row 3 (design review R13). Over the same
-samples the longest charge time was 27.2 ns, inside the planned 35 ns CI phase at tt.
+### 1.8 Under mismatch, and the cell's 0.5 % share
+The project row ci_step_sigma takes the sigma/mean of ci_sigma's step_mv over 40 samples on the
+extracted cell: 0.79 % at tt_27C_1v80 and 0.78 % at ss_85C_1v62, against 1 %. The cell's share in
+the budget sheet is 0.5 %, a stretch row that reads 0.79 %. runs/mismatch_breakdown.md splits
+the sigma by device group on the extracted cell, and runs/row3_attempts.md records the
+redesign's attempts on the schematic.
 
 ## 2. Rules for blocks not built yet
 These rules come from the cases of the second review of the plan (C1 to C3 in the review table).
