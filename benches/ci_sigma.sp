@@ -82,7 +82,7 @@ XDUT VDDA VDDD VSS VTOP VCI TCI VCAS VBIAS VLSBC VBN CLK_CI sa_ci_cell
 
 .control
 set num_threads=1
-tran 0.01n 400n 0 0.1n
+tran 0.01n 410n 0 0.1n
 let lsb = 0.8 / 1024
 let vhalf = v(vdda)[0] / 2
 let steps = 4
@@ -109,20 +109,26 @@ while k <= steps
   let k = k + 1
 end
 
-* each step: size, reset time, charge time
+* each step: size, reset time, charge time. The converter takes a step only while V_top is
+* above V_ref, so the spread and the mean count those steps alone.
+let vref_level = v(vin)[0] - 0.8
 let step_max = -1e9
 let step_min = 1e9
 let step_sum = 0
+let in_span = 0
 let k = 1
 while k <= steps
   let step = (vtop_end[k - 1] - vtop_end[k]) * 1000
   echo "each_step_mv = $&step"
-  let step_sum = step_sum + step
-  if step > step_max
-    let step_max = step
-  end
-  if step < step_min
-    let step_min = step
+  if vtop_end[k - 1] > vref_level
+    let in_span = in_span + 1
+    let step_sum = step_sum + step
+    if step > step_max
+      let step_max = step
+    end
+    if step < step_min
+      let step_min = step
+    end
   end
   let t_fall = 150n + 50n * k
   let t_rise = t_fall + 15n
@@ -132,7 +138,10 @@ while k <= steps
   meas tran t_settled when v(vci)=$&level fall=1 td=$&t_fall
   let reset_ns = (t_settled - t_fall) * 1e9
   let t_after = t_rise + 0.1n
-  meas tran t_off when v(tci)=$&vhalf fall=1 td=$&t_after
+  * CLK_CI's fall also takes TCI low: a step that T_asy has not ended by then is cut, and its
+  * measure fails, which voids the run
+  let t_cut = t_rise + 34.9n
+  meas tran t_off when v(tci)=$&vhalf fall=1 td=$&t_after to=$&t_cut
   meas tran vci_off find v(vci) at=$&t_off
   let charge_ns = (t_off - t_after) * 1e9
   let step_ns = reset_ns + charge_ns
@@ -143,8 +152,9 @@ while k <= steps
   echo "tci_off_mv = $&vci_off_mv"
   let k = k + 1
 end
-let step_mean = step_sum / steps
+let step_mean = step_sum / in_span
 let spread = (step_max - step_min) / 1000 / lsb
+echo "steps_in_span = $&in_span"
 echo "step_mv = $&step_mean"
 echo "spread_lsb = $&spread"
 

@@ -1,4 +1,4 @@
-* ci_steps: sa_ci_cell alone, 32 CI steps from V_top = V_ref + 0.8 V down to V_ref
+* ci_steps: sa_ci_cell alone, 34 CI steps from V_top = V_ref + 0.8 V to below V_ref
 
 .param vref = 0.70
 .param vlsbc = 0.205
@@ -56,10 +56,10 @@ XDUT VDDA VDDD VSS VTOP VCI TCI VCAS VBIAS VLSBC VBN CLK_CI sa_ci_cell
 
 .control
 set num_threads=1
-tran 0.01n 1800n 0 0.1n
+tran 0.01n 1910n 0 0.1n
 let lsb = 0.8 / 1024
 let vhalf = v(vdda)[0] / 2
-let steps = 32
+let steps = 34
 
 * bias lines
 meas tran vbias_level find v(vbias) at=100n
@@ -83,20 +83,26 @@ while k <= steps
   let k = k + 1
 end
 
-* each step: size, reset time, charge time
+* each step: size, reset time, charge time. The converter takes a step only while V_top is
+* above V_ref, so the spread and the mean count those steps alone.
+let vref_level = v(vin)[0] - 0.8
 let step_max = -1e9
 let step_min = 1e9
 let step_sum = 0
+let in_span = 0
 let k = 1
 while k <= steps
   let step = (vtop_end[k - 1] - vtop_end[k]) * 1000
   echo "each_step_mv = $&step"
-  let step_sum = step_sum + step
-  if step > step_max
-    let step_max = step
-  end
-  if step < step_min
-    let step_min = step
+  if vtop_end[k - 1] > vref_level
+    let in_span = in_span + 1
+    let step_sum = step_sum + step
+    if step > step_max
+      let step_max = step
+    end
+    if step < step_min
+      let step_min = step
+    end
   end
   let t_fall = 150n + 50n * k
   let t_rise = t_fall + 15n
@@ -106,7 +112,10 @@ while k <= steps
   meas tran t_settled when v(vci)=$&level fall=1 td=$&t_fall
   let reset_ns = (t_settled - t_fall) * 1e9
   let t_after = t_rise + 0.1n
-  meas tran t_off when v(tci)=$&vhalf fall=1 td=$&t_after
+  * CLK_CI's fall also takes TCI low: a step that T_asy has not ended by then is cut, and its
+  * measure fails, which voids the run
+  let t_cut = t_rise + 34.9n
+  meas tran t_off when v(tci)=$&vhalf fall=1 td=$&t_after to=$&t_cut
   meas tran vci_off find v(vci) at=$&t_off
   let charge_ns = (t_off - t_after) * 1e9
   let step_ns = reset_ns + charge_ns
@@ -117,14 +126,18 @@ while k <= steps
   echo "tci_off_mv = $&vci_off_mv"
   let k = k + 1
 end
-let step_mean = step_sum / steps
+let step_mean = step_sum / in_span
 let spread = (step_max - step_min) / 1000 / lsb
+echo "steps_in_span = $&in_span"
+* the staircase must reach the bottom of the span, where the cascode's headroom ends
+let below_ref_mv = (vref_level - vtop_end[steps]) * 1000
+echo "below_ref_mv = $&below_ref_mv"
 echo "step_mv = $&step_mean"
 echo "spread_lsb = $&spread"
 
 * supply currents over the counted cycles
-meas tran ia_mean avg i(VDA) from=200n to=1800n
-meas tran id_mean avg i(VDD) from=200n to=1800n
+meas tran ia_mean avg i(VDA) from=200n to=1900n
+meas tran id_mean avg i(VDD) from=200n to=1900n
 let ia_ua = -ia_mean * 1e6
 let id_ua = -id_mean * 1e6
 echo "ia_ua = $&ia_ua"

@@ -10,11 +10,11 @@ HERE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(HERE / "src"))
 
 from sizer import netlists, reports, samples, sim  # noqa: E402
-from sizer.equations import LSB, nfet_vth_sigma  # noqa: E402
+from sizer.equations import nfet_vth_sigma  # noqa: E402
 
-NAMES = ["each_step_mv", "step_mv", "spread_lsb", "step_ns", "treset_ns", "tcharge_ns", "tci_off_mv",
-         "ia_ua", "id_ua"]
-STEPS = 32
+NAMES = ["each_step_mv", "step_mv", "spread_lsb", "steps_in_span", "below_ref_mv", "step_ns", "treset_ns",
+         "tcharge_ns", "tci_off_mv", "ia_ua", "id_ua"]
+STEPS = 34
 SIGMA_STEPS = 4
 MC_ROWS = {"tt_27C_1v80": "ci_step_sigma", "ss_85C_1v62": "ci_step_sigma_slow"}
 REPLICAS = 100
@@ -35,18 +35,18 @@ def corner_logs(bench: Path) -> list[tuple[str, Path]]:
 
 
 def corner_table(logs: list[tuple[str, Path]]) -> list[str]:
-    L = [f"Means over the {STEPS} steps, but spread and worst step time. Step time = V_ci reset time + "
-         "CLK_CI rise to TCI fall.", "",
-         "| corner | step (mV) | spread (LSB) | worst step time (ns) | reset (ns) | V_ci at TCI fall (mV) "
-         "| VDDA (uA) | VDDD (uA) |", "|---|---|---|---|---|---|---|---|"]
+    L = [f"The deck runs {STEPS} steps from V_ref + 0.8 V. Step and spread count the steps that start above "
+         "V_ref; the worst step time and the means of V_ci and the currents take every step. Step time = V_ci "
+         "reset time + CLK_CI rise to TCI fall.", "",
+         "| corner | steps above V_ref | step (mV) | spread (LSB) | end below V_ref (mV) | worst step time (ns) "
+         "| reset (ns) | V_ci at TCI fall (mV) | VDDA (uA) | VDDD (uA) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, log in logs:
         f = sim.parse_figures(log.read_text(), NAMES)
-        steps = f["each_step_mv"]
-        if len(steps) != STEPS:
-            raise SystemExit(f"{log}: {len(steps)} steps, not {STEPS}")
-        spread = (max(steps) - min(steps)) / (LSB * 1000)
-        L.append(f"| {corner} | {f['step_mv'][0]:.3f} | {spread:.4f} | {max(f['step_ns']):.2f} | "
-                 f"{max(f['treset_ns']):.2f} | {mean(f['tci_off_mv']):.1f} | {f['ia_ua'][0]:.2f} | {f['id_ua'][0]:.2f} |")
+        if len(f["each_step_mv"]) != STEPS:
+            raise SystemExit(f"{log}: {len(f['each_step_mv'])} steps, not {STEPS}")
+        L.append(f"| {corner} | {f['steps_in_span'][0]:.0f} | {f['step_mv'][0]:.3f} | {f['spread_lsb'][0]:.4f} | "
+                 f"{f['below_ref_mv'][0]:.1f} | {max(f['step_ns']):.2f} | {max(f['treset_ns']):.2f} | "
+                 f"{mean(f['tci_off_mv']):.1f} | {f['ia_ua'][0]:.2f} | {f['id_ua'][0]:.2f} |")
     return L
 
 

@@ -3,10 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from sizer import bench, equations as eq
+from sizer import bench, equations as eq, sim
 
 ROOT = Path(__file__).resolve().parents[1]
-NAMES = ["each_step_mv", "step_mv", "tci_off_mv", "step_ns", "spread_lsb", "vbias_mv", "vbn_mv", "vcas_mv"]
+NAMES = ["each_step_mv", "step_mv", "tci_off_mv", "step_ns", "spread_lsb", "vbias_mv", "vbn_mv", "vcas_mv",
+         "steps_in_span", "below_ref_mv"]
 
 
 @pytest.fixture(scope="module")
@@ -16,14 +17,16 @@ def tt_run(tmp_path_factory):
 
 
 def test_every_step_printed(tt_run):
-    assert len(tt_run["each_step_mv"]) == 32
-    assert len(tt_run["step_ns"]) == 32
-    assert len(tt_run["tci_off_mv"]) == 32
+    assert len(tt_run["each_step_mv"]) == 34
+    assert len(tt_run["step_ns"]) == 34
+    assert len(tt_run["tci_off_mv"]) == 34
 
 
 def test_step_mv_is_the_mean_step_printed_once(tt_run):
-    # signoff's sigma/mean statistic needs one value a sample
+    # signoff's sigma/mean statistic needs one value a sample; on the schematic every step starts
+    # above V_ref
     steps = tt_run["each_step_mv"]
+    assert tt_run["steps_in_span"] == [34]
     assert tt_run["step_mv"] == [pytest.approx(sum(steps) / len(steps), abs=2e-4)]
 
 
@@ -60,18 +63,18 @@ def test_bias_lines_are_printed_once(tt_run):
 def test_stretched_deck():
     text = (ROOT / "benches" / "ci_steps.sp").read_text()
     short = bench.stretched(text, 8)
-    assert "let steps = 8" in short and "let steps = 32" not in short
-    assert "tran 0.01n 600n 0 0.1n" in short
+    assert "let steps = 8" in short and "let steps = 34" not in short
+    assert "tran 0.01n 610n 0 0.1n" in short
     assert short.count("from=200n to=600n") == 2
-    assert bench.stretched(short, 32) == text
+    assert bench.stretched(short, 34) == text
 
 
-@pytest.mark.parametrize("text, steps", [("let steps = 8\ntran 0.01n 600n\n", 32),
-                                         ("tran 0.01n 600n\nfrom=200n to=600n\n", 32),
+@pytest.mark.parametrize("text, steps", [("let steps = 8\ntran 0.01n 610n\n", 32),
+                                         ("tran 0.01n 610n\nfrom=200n to=600n\n", 32),
                                          ("let steps = 8\nfrom=200n to=600n\n", 32),
-                                         ("let steps = 8\ntran 0.01n 600n\nfrom=200n to=600n\n", 0),
-                                         ("let steps = 8\ntran 0.01n 650n\nfrom=200n to=600n\n", 32),
-                                         ("let steps = 8\nlet steps = 8\ntran 0.01n 600n\nfrom=200n to=600n\n", 32)])
+                                         ("let steps = 8\ntran 0.01n 610n\nfrom=200n to=600n\n", 0),
+                                         ("let steps = 8\ntran 0.01n 600n\nfrom=200n to=600n\n", 32),
+                                         ("let steps = 8\nlet steps = 8\ntran 0.01n 610n\nfrom=200n to=600n\n", 32)])
 def test_stretch_of_a_garbled_deck_fails(text, steps):
     with pytest.raises(Exception):
         bench.stretched(text, steps)
@@ -129,3 +132,30 @@ def test_sigma_deck_banks_hold_100_replicas_each():
 
 def test_vcas_sits_a_gate_source_voltage_above_vxt(tt_run):
     assert 0.35e3 + 400 < tt_run["vcas_mv"][0] < 0.35e3 + 900
+
+
+def _run_with(tmp_path, name, **params):
+    text = (ROOT / "benches" / "ci_steps.sp").read_text()
+    for key, value in params.items():
+        text = bench.replace_once(text, f".param {key} = {bench.bench_params(text)[key]:g}\n",
+                                  f".param {key} = {value}\n")
+    deck = sim.assemble(text, [ROOT / "netlist" / "sa_ci_cell.spice"], *bench.parse_corner("tt_27C_1v80"))
+    return sim.run(deck, tmp_path / name, name)
+
+
+def test_steps_below_v_ref_leave_the_spread(tmp_path):
+    # larger steps carry V_top below V_ref before the 34th step
+    f = sim.parse_figures(_run_with(tmp_path, "deep", vlsbc=0.27), ["each_step_mv", "steps_in_span", "below_ref_mv",
+                                                                    "spread_lsb", "step_mv"])
+    vtops = [1.5 - sum(f["each_step_mv"][:k]) / 1000 for k in range(35)]
+    inside = [s for s, top in zip(f["each_step_mv"], vtops) if top > 0.70]
+    assert f["steps_in_span"] == [len(inside)] and len(inside) < 34
+    assert f["below_ref_mv"][0] > 0
+    assert f["spread_lsb"][0] == pytest.approx((max(inside) - min(inside)) / (eq.LSB * 1000), abs=2e-3)
+    assert f["step_mv"][0] == pytest.approx(sum(inside) / len(inside), abs=2e-3)
+
+
+def test_a_cut_step_voids_the_run(tmp_path):
+    # with V_lsbc out of M_ci's reach the comparator never fires and CLK_CI cuts every step
+    with pytest.raises(sim.SimError, match="t_off .*failed"):
+        _run_with(tmp_path, "cut", vlsbc=0.40)

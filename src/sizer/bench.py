@@ -92,14 +92,15 @@ def stretched(text: str, steps: int, where: str = "benches/ci_steps.sp") -> str:
     counts = STEPS.findall(text)
     if len(counts) != 1:
         raise sim.SimError(f"{where}: expected one 'let steps = N', found {len(counts)}")
+    # the transient runs 10 ns past the last cycle, so that its CLK_CI fall lies inside
     own, stop = 200 + 50 * int(counts[0]), 200 + 50 * steps
     text = STEPS.sub(f"let steps = {steps}", text)
     found = TRAN.findall(text)
     if len(found) != 1:
         raise sim.SimError(f"{where}: expected one tran line, found {len(found)}")
-    if int(found[0][1]) != own:
-        raise sim.SimError(f"{where}: the tran stops at {found[0][1]} ns, not at {own} ns for {counts[0]} steps")
-    text = TRAN.sub(lambda m: f"tran {m.group(1)} {stop}n{m.group(3)}", text)
+    if int(found[0][1]) != own + 10:
+        raise sim.SimError(f"{where}: the tran stops at {found[0][1]} ns, not at {own + 10} ns for {counts[0]} steps")
+    text = TRAN.sub(lambda m: f"tran {m.group(1)} {stop + 10}n{m.group(3)}", text)
     window = f"from=200n to={own}n"
     if window not in text:
         raise sim.SimError(f"{where}: no current window '{window}'")
