@@ -85,7 +85,7 @@ end
 
 * each step: size, reset time, charge time. The converter takes a step only while V_top is
 * above V_ref, so the spread and the mean count those steps alone.
-let vref_level = v(vin)[0] - 0.8
+let vref_level = vtop_end[0] - 0.8
 let step_max = -1e9
 let step_min = 1e9
 let step_sum = 0
