@@ -73,8 +73,10 @@ def main() -> int:
          "## One point each",
          f"Decks tests/cases/ci_loop.sp and tests/cases/reset_noise.sp at {checks.CORNER} on "
          "netlist/sa_ci_cell.spice (schematic), no mismatch. The hand side takes the V_ci node as the MIM "
-         f"plus M_ci's gate: {deck.c_slope * 1e15:.2f} fF for the ramp near the trip (2/3 W L Cox) and "
-         f"{deck.c_charge * 1e15:.2f} fF for a whole step's charge and for the reset noise (W L Cox). "
+         f"plus M_ci's gate: {deck.c_slope * 1e15:.2f} fF for the ramp near the trip (2/3 W L Cox), "
+         f"{deck.c_charge * 1e15:.2f} fF for a whole step's charge (n W L Cox, n = "
+         f"{spec.budget['slope_factor']:g}) and {deck.c_reset * 1e15:.2f} fF for the V_ci node in the reset "
+         "phase (half of that). "
          "I_ci, M_ci's (g_m + g_mb) / I_D and "
          "the loop delay t_d (V_ci through V_lsbc to TCI through vdd/2) are read from the same run. "
          "tests/test_equations_sim.py asserts each tolerance.", ""]
