@@ -52,9 +52,10 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - high
      - The weight is C_ci,node dV_ci / (C_R,node V_ramp_lsb), with dV_ci taken when SW1 opens.
      - tests/test_equations_sim.py: the weight C_ci dV_ci / (C_R V_ramp_lsb) against
-       dV_top(step) / dV_top(one ramp code) on the schematic cell, 31.35 against 33.21 codes
-       (-5.6 %, tolerance 10 %), and the weight on V_lsbc alone misses by -18.1 %
-       (runs/equations.md). The 0.1-code check needs the extracted node capacitances (W5).
+       dV_top(step) / dV_top(one ramp code) on the redesigned schematic cell, 29.3 against
+       28.9 codes (+1.4 %, tolerance 10 %), and the weight on V_lsbc alone misses by -16.6 %
+       (runs/equations.md at 72faab5). The 0.1-code check needs the extracted node
+       capacitances (W5).
      - partly
    * - R4 the redundancy covered one sign only
      - The fine window started at the ramp's sampling level. A dynamic trip 1 mV below the
@@ -105,9 +106,11 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - .noise of both comparators and the reset networks; a per-column source in series with
        VLSBC; C_az >= 60 fF.
      - tests/test_equations_sim.py: kT/C of the V_ci node against the .noise integral of the
-       reset network, 316.6 against 306.8 uV, and per step on V_top 32.68 against 32.60 uV
-       (runs/equations.md). ``sizer budget`` recomputes C_az >= 60.1 fF with 120 uV for the CI
-       comparator; C_az is 63.8 fF. Still to come: trnoise_check and the comparators' .noise.
+       reset network, 395.5 against 409.5 uV on the redesigned cell (runs/equations.md at
+       72faab5). The error a step on V_top, which counts M_ci's channel too, is printed but not
+       checked: the .noise of Y behind the channel does not follow kT/C. ``sizer budget``
+       recomputes C_az >= 60.1 fF with 120 uV for the CI comparator; C_az is 63.8 fF (see W14).
+       Still to come: trnoise_check and the comparators' .noise.
      - partly
    * - R10 the committed trim table could go stale
      - CI never runs ``make trim``, so row 6 read a table made from an older extraction.
@@ -133,8 +136,9 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - high
      - Measure it on the schematic as soon as the cell exists. The design is never made weaker;
        if a design that meets row 1 hides the short, the fault stays a listed miss (W1).
-     - runs/cascode_study.md: 32 steps over the span, spread 0.13 LSB at tt_27C_1v80 and
-       0.10 LSB at ss_0C_1v62 with M_cas, 0.81 and 0.56 LSB with M_cas shorted.
+     - runs/cascode_study.md on the redesigned schematic cell, 32 steps: spread 0.093, 0.092
+       and 0.104 LSB at tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 with M_cas, 0.497, 0.273 and
+       0.689 LSB with M_cas shorted.
      - covered on the cell; see W1
    * - R13 row 3 is set by M_ci's current mismatch through the overshoot
      - 40 samples at tt_27C_1v80 on the extracted cell: step sigma/mean 2.3 % with one bias
@@ -142,11 +146,12 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - high
      - The bench's bias lines are global and now come from banks of 100 replicas, a tenth of
        one column device's mismatch. The cell is redesigned for 0.5 % with the row-3 work.
-     - Project row ci_step_sigma, 40 samples on the extracted cell: 1.61 % with the banks
-       (runs/signoff-2026-12-22.md), against 1 %. The estimate by source (``sizer budget``)
-       against a 40-sample run on the schematic: 1.235 % with the simulated operating point,
-       1.215 % simulated (runs/equations.md). A per-group breakdown comes with the redesign.
-     - open (ci_step_sigma pending)
+     - Redesigned cell (M_ci 0.42/4, M_cas 1/0.5, N1 1/2, N2 2/2, sinks 3 uA): project row
+       ci_step_sigma, 40 samples of ci_sigma on the extracted cell, 0.79 % at tt_27C_1v80
+       and 0.78 % at ss_85C_1v62 (runs/signoff-2026-12-22-row3.md), against 1 %.
+       The split by device group on the extracted cell is in runs/mismatch_breakdown.md and the
+       attempts in runs/row3_attempts.md. The cell's 0.5 % share is not met (W9).
+     - covered (the 0.5 % share: W9)
    * - R14 CI steps during sampling load the sample switch
      - At ss_0C_1v62 with VIN = 0.9 V, TCI falls at 188.7 ns and V_top has 10.8 ns to recover:
        -38.3 mV (49 LSB) with the plan's 185 kOhm switch.
@@ -162,17 +167,24 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - high
      - VCAS from a replica that tracks M_cas, or set lower at fast corners. The cell bench runs
        all 32 steps.
-     - ci_step_spread over 32 steps at every corner on the extracted cell.
-     - open
+     - VCAS from a replica of M_cas at I_ci with its source on VXT = 0.35 V, and V_ref = 0.70 V.
+       ci_steps runs 34 steps, judges those that start above V_ref, and the row ci_step_span
+       holds that the staircase reaches V_ref. ci_step_spread (binding, 0.30 LSB) reads at worst
+       0.180 LSB on the extracted cell over the 21 corners
+       (runs/signoff-2026-12-22-row3.md), and at most 0.191 LSB at the crossings
+       (runs/crossings.md).
+     - covered
    * - R16 the charge time has a slow tail under mismatch
      - ss_85C_1v62, 40 samples: charge time 24.96 +- 2.50 ns, the longest 30.4 ns, against the
        35 ns CI phase (about 4 sigma). A column past 35 ns has every step cut.
      - high
      - As R13, and the charge time sized at +4.5 sigma.
-     - Project row step_sigma_slow_corner (the planned 35 ns phase, 40 samples at ss_85C_1v62)
-       and the charge time's maximum in its report. At tt_27C_1v80 on the extracted cell the
-       longest charge time over 40 samples is 27.2 ns (runs/signoff-2026-12-22.md).
-     - open (step_sigma_slow_corner pending)
+     - Project row ci_step_sigma_slow (ci_sigma with the planned 15/35 ns phases, 40 samples at
+       ss_85C_1v62 on the extracted cell): 0.78 %. Longest charge time over the
+       samples, mean + 4.5 sigma: 23.7 ns at tt_27C_1v80 and 26.7 ns at
+       ss_85C_1v62, against the 35 ns CI phase (runs/signoff-2026-12-22-row3.md). ci_steps voids
+       its run when CLK_CI cuts a step. The slice's row step_sigma_slow_corner stays pending.
+     - covered on the cell
    * - R17 the lock left out one planted fault
      - The lock held the cascode short, the open SW2 twice and the tt-only optimiser, but not the
        swap of min and max in the corner aggregation.
@@ -209,8 +221,12 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - Binding project row step_sigma_slow_corner at ss_85C_1v62, 40 samples.
      - open (pending)
    * - W1 the planted cascode short may not break row 1
-     - The short raises the 32-step spread of the schematic cell from 0.13 to 0.81 LSB at tt and
-       from 0.10 to 0.56 LSB at ss_0C_1v62 (runs/cascode_study.md), under row 1's 1.0 LSB.
+     - On the redesigned schematic cell the short raises the 32-step spread from 0.09 to 0.50 LSB
+       at tt, 0.09 to 0.27 LSB at ss_0C_1v62 and 0.10 to 0.69 LSB at ff_85C_1v98
+       (runs/cascode_study.md), under row 1's 1.0 LSB. The fresh review of the redesigned cell
+       saw 0.22 to 0.71 LSB over the 21 corners on the schematic, and 0.83 to 1.20 LSB at
+       V_lsbc = 0.26 V, where the steps are 28 mV and reach the bottom of the span (reported,
+       not rerun here).
      - high
      - None yet. The design is not made weaker to catch it. If row 1 passes with the fault on
        the slice, the fault entry stays a listed miss with its figures.
@@ -246,21 +262,23 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - tests/test_equations_sim.py checks the log form within 15 % and that the linear one lies
        above the simulation.
      - covered
-   * - W5 the hand node capacitance misses the weight by 5.6 %
-     - The hand V_ci node (MIM plus 2/3 W L Cox of M_ci) leaves out overlap and fringe
-       capacitance, so the weight is 31.35 codes against 33.21 from the ramp step on the schematic
-       (runs/equations.md). Design review R3 asks for 0.1 code.
+   * - W5 the hand node capacitance misses the weight
+     - On the first cell the hand V_ci node (MIM plus 2/3 W L Cox of M_ci) put the weight 5.6 %
+       low. With M_ci at 0.42/4 um a step moves n W L Cox of channel charge, and the hand weight
+       with it lies 1.4 % high, 29.3 codes against 28.9 (runs/equations.md at 72faab5). Design
+       review R3 asks for 0.1 code.
      - medium
-     - None yet. The weight that row 6 uses must take C_ci,node and C_R,node from the extracted
-       netlist (architecture, section 3.9), not from the hand formula.
+     - The weight that row 6 uses must take C_ci,node and C_R,node from the extracted netlist
+       (architecture, section 3.9), not from the hand formula.
      - tests/test_equations_sim.py holds the hand weight to 10 % only; the 0.1-code check comes
        with the dnl bench.
      - listed miss
-   * - W6 the hand estimate of row 3 lies 1.6 times high
-     - ``sizer budget`` holds the loop delay fixed and takes M_ci in weak inversion. It gives
-       1.97 % for the schematic cell where 40 samples give 1.215 %. With the simulated operating
-       point (g_m / I_D 18.0, a loop delay that shortens as I_ci^-0.38) the same terms give
-       1.235 % (runs/equations.md).
+   * - W6 the hand estimate of row 3 lies 1.6 to 1.9 times high
+     - ``sizer budget`` holds the loop delay fixed and takes M_ci in weak inversion. On the first
+       cell it gave 1.97 % where 40 samples of the schematic gave 1.215 %; on the redesigned cell
+       1.02 % where they give 0.529 %. With the simulated operating point (g_m / I_D 9.8, a loop
+       delay that shortens as I_ci^-0.38) the same terms give 0.534 % (runs/equations.md at
+       72faab5).
      - low
      - Kept on the safe side on purpose for a first cut. Sizing decisions on row 3 take the
        operating point from a simulation.
@@ -277,3 +295,74 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        the staircase's op points or the optimiser's short decks.
      - runs/worker_benchmark.md
      - listed miss
+   * - W8 the step follows the capacitor corner beyond the trim's reach
+     - M_ci's channel (n W L Cox, about 18 fF) is now half of the V_ci node and does not follow
+       the MIM's capacitor corner. On the extracted cell the step spans 23.96 to 26.32 mV over
+       the 21 corners, but 27.87 mV at ss_0C_1v62 with capacitors low and 23.85 mV at
+       ff_85C_1v62 with capacitors high (runs/crossings.md): +11.5 % and -4.6 % of 25 mV, where
+       the trim reaches -7.2 % to +6.3 %.
+     - medium
+     - None yet. The slice's trim range, or a C_ci node with less of M_ci in it, is set with the
+       calibration work; the specification's corners do not set the capacitor corner.
+     - runs/crossings.md
+     - listed miss
+   * - W9 the cell misses its 0.5 % share of row 3
+     - 0.79 % at tt_27C_1v80 on the extracted cell against the budget sheet's 0.5 % for
+       the cell (stretch row ci_step_sigma_cell_share). On the schematic the switches' channel
+       charge is fixed by C_T = 400 fF and the minimum switch sizes; SC, which is on while the
+       loop closes, and SL, which opens together with SAZ, cost most of it
+       (runs/mismatch_breakdown.md). Four attempts on the schematic went from 1.29 % to 0.64 %
+       and a fifth (V_lsbc 250 mV) gave 0.65 % (runs/row3_attempts.md).
+     - medium
+     - A local clock sequence (SAZ off, then SL off, then SC on while SW2 still holds V_ci, then
+       SW2 off, then SW1 on) takes SL's and SC's charge off the step; a larger C_T scales every
+       fixed charge down. Neither is in this cell. Row 3 (1 %) holds.
+     - Stretch row ci_step_sigma_cell_share
+     - listed miss
+   * - W10 ci_step_time passed a step that CLK_CI cut
+     - Found by the fresh review of the redesigned cell: TCI falls with CLK_CI at the end of the
+       CI phase, so a step that T_asy never ended read as about 37 ns, under 50 ns (V_lsbc =
+       0.40 V at tt_27C_1v80 cut all 32 steps; VXT = 0.18 V cut 11). A failed measure also kept
+       the previous step's value, and the last step, at the end of the transient, printed
+       -12.8 ns.
+     - high
+     - The TCI fall is looked for only before CLK_CI falls, so a cut step fails its measure and
+       voids the run; the transient runs 10 ns past the last cycle.
+     - tests/test_ci_steps.py::test_a_cut_step_voids_the_run (V_lsbc = 0.40 V)
+     - covered
+   * - W11 ci_steps did not reach the bottom of the span on the schematic
+     - Found by the fresh review: on the schematic the step is 21.1 to 22.6 mV, so 32 steps end
+       77 to 126 mV above V_ref, where R15's headroom case sits.
+     - high
+     - ci_steps runs 34 steps and judges those that start above V_ref; row ci_step_span fails a
+       staircase that ends above V_ref. signoff judges the extracted cell, whose step is 23.96 to
+       26.32 mV.
+     - Row ci_step_span; tests/test_ci_steps.py::test_steps_below_v_ref_leave_the_spread
+     - covered on the extracted cell
+   * - W12 VXT sets the step and the charge time
+     - Found by the fresh review: on the schematic at V_lsbc = 0.255 V the step moves by about
+       8 % per 100 mV of VXT (22.93 mV at 0.25 V to 26.96 mV at 0.50 V), because Y is recharged
+       from V_top through M_cas every step. VXT = 0.20 V stretches the charge to 32 ns at
+       ss_85C_1v62; 0.50 V bends the last steps. The usable window is about 0.30 to 0.45 V.
+     - medium
+     - None yet: VXT is a global level, so its error is trimmed with V_lsbc, but its source and
+       tolerance are not specified. The slice's bias generator must take it from a reference.
+     - Reported by the review, not rerun here
+     - listed miss
+   * - W13 the cell's VDDA current exceeds its share after the trip
+     - Found by the fresh review: the cycle mean is 6.4 to 7.0 uA, but after T_asy fires the
+       comparator draws 8.6 to 9.3 uA. If CLK_CI kept running after DONE through the fine
+       phase, the cell would draw more than its 8 uA share of row 4.
+     - medium
+     - The slice stops CLK_CI (or the comparator's bias) after DONE; row 4's supply bench runs
+       the whole conversion.
+     - Row analog_current, once the slice exists
+     - open
+   * - W14 the C_az rule rests on the first cut's C_ci
+     - Found by the fresh review, by reasoning: the rule C_az >= 60 fF assumes 0.47 mV on V_ci
+       with C_ci = 40 fF. With a 17.4 fF MIM and M_ci's channel the referral from V_ci to V_top
+       differs, and the review's rough figure leaves about 0.33 mV for the comparator's noise.
+     - low
+     - Restate the rule from the noise bench (.noise of the comparator and the reset network).
+     - The noise bench, not built yet
+     - open

@@ -91,8 +91,10 @@ switch opens. The sample switch must be sized for this
 (design review R14).
 
 ### 1.4 Benches of the cell
-benches/ci_steps.sp runs the cell alone for 32 steps from V_top = V_ref + 0.8 V down to V_ref,
-at every corner. benches/ci_sigma.sp runs 4 steps for the mismatch rows, with the planned
+benches/ci_steps.sp runs the cell alone for 34 steps from V_top = V_ref + 0.8 V, at every
+corner, and judges the steps that start above V_ref: the converter takes no step below V_ref, and
+34 steps reach below it at every corner of the extracted cell. A step that CLK_CI cuts before
+T_asy ends it fails its measure and voids the run. benches/ci_sigma.sp runs 4 steps for the mismatch rows, with the planned
 15 ns / 35 ns phases. C_T and C_ci are cap_mim_m3_1 in the benches. VLSBC, VXT, the clock and
 the input are ideal sources, and the sample switch is an ideal switch. CLK_CI runs from t = 0
 (section 1.3); the sample switch opens at 199.5 ns, and cycle k of the coarse phase ends at
@@ -101,9 +103,10 @@ the input are ideal sources, and the sample switch is an ideal switch. CLK_CI ru
 | figure | what the decks print |
 |---|---|
 | vtop_k | V_top 0.1 ns before the end of cycle k |
+| steps_in_span, below_ref_mv | the steps that start above V_ref, and how far below V_ref the last one ends |
 | each_step_mv | step k = V_top(k-1) - V_top(k), one line a step |
-| step_mv | the mean of the steps, once a run (a mismatch statistic needs one value a sample) |
-| spread_lsb | (max - min) of the steps / LSB |
+| step_mv | the mean of the steps above V_ref, once a run (a mismatch statistic needs one value a sample) |
+| spread_lsb | (max - min) of the steps above V_ref / LSB |
 | treset_ns | CLK_CI fall until V_ci is within 0.8 mV of its value at the end of the reset phase |
 | tcharge_ns | CLK_CI rise until TCI falls through vdd/2 |
 | step_ns | treset_ns + tcharge_ns, as row 2 defines a step |
@@ -137,8 +140,10 @@ signoff extracts the drawn cell and runs both decks on it (runs/signoff-2026-12-
 | figure | value | where | limit |
 |---|---|---|---|
 | step, mean of 32 (mV) | 23.96 to 26.32 | ff_0C_1v98 to ss_85C_1v62 | (trimmed in the slice) |
-| spread over 32 steps (LSB) | 0.187 | ss_85C_1v62, worst | 0.30 |
-| step time (ns) | 28.61 | ss_85C_1v62, worst | 50 |
+| steps that start above V_ref, of 34 | 31 to 34 | ss_85C_1v62 to ff_0C_1v98 | |
+| V_top after 34 steps, below V_ref (mV) | 14.5 | ff_0C_1v98, least | at least 0 |
+| spread of those steps (LSB) | 0.180 | ss_85C_1v98, worst | 0.30 |
+| step time (ns) | 28.64 | ss_85C_1v62, worst | 50 |
 | step sigma / mean, 40 samples | 0.79 % | tt_27C_1v80 | 1 % (cell share 0.5 %) |
 | step sigma / mean, 40 samples | 0.78 % | ss_85C_1v62 | 1 % |
 | longest charge time, mean + 4.5 sigma (ns) | 23.7, 26.7 | tt_27C_1v80, ss_85C_1v62 | 35 (CI phase) |
@@ -208,36 +213,41 @@ specification's limits file and the project's rows from the sign-off configurati
 and signoff judge the same rows. `sizer budget` prints the first cut and the budget sheet from
 it, and an estimate of row 3 for the committed cell. The equations live in src/sizer/equations.py.
 Each is held against one ngspice run of the schematic cell at tt_27C_1v80
-(tests/test_equations_sim.py, figures in runs/equations.md at 2ed3a8b).
+(tests/test_equations_sim.py). The figures below are those of the redesigned cell, from
+runs/equations.md at 72faab5.
 
 ### 3.1 The charge loop
 M_ci's gate sits at VBIAS and its source on V_ci, so its current falls by e for every
-v_char = I_D / (g_m + g_mb) that V_ci rises past V_lsbc (46 mV on the cell, where M_ci is in
-moderate inversion). Integrating C_ci dV/dt = I over the loop delay t_d gives
+v_char = I_D / (g_m + g_mb) that V_ci rises past V_lsbc (84 mV now that M_ci is 0.42/4 um and
+nearer strong inversion; 46 mV at 0.42/1 um). Integrating C_ci dV/dt = I over the loop delay t_d
+gives
 
     V_os = v_char ln(1 + I_ci t_d / (C_ci v_char))
 
 which falls to the plan's I_ci t_d / C_ci for a short delay. The loop delay, from V_ci crossing
-V_lsbc to TCI falling through vdd/2, is 7.07 ns on the schematic: 3.73 ns in stage 1 and the
-rest in stage 2 and the latch. With I_ci = 0.288 uA (M_ci's twin at V_ci = V_lsbc) and the hand
-node capacitance the log form gives 34.2 mV against 31.3 mV simulated. The linear form gives
-50.7 mV (design review W4).
+V_lsbc to TCI falling through vdd/2, is 5.94 ns on the schematic: 2.90 ns in stage 1 and the
+rest in stage 2 and the latch. With I_ci = 0.251 uA (M_ci's twin at V_ci = V_lsbc, drain at
+0.33 V) and the hand node capacitance the log form gives 42.7 mV against 44.3 mV simulated. The
+linear form gives 55.7 mV (design review W4).
 
 | equation | hand | ngspice | tolerance |
 |---|---|---|---|
-| V_os | 34.2 mV | 31.3 mV | 15 % |
-| Q_ci = C_ci (V_lsbc + V_os) against C_T times the step | 9.49 fC | 10.05 fC | 10 % |
-| coarse step in fine codes against a 16-code ramp step on C_R | 31.35 | 33.21 | 10 % |
-| kT/C of the V_ci node against .noise of the reset network | 316.6 uV | 306.8 uV | 10 % |
-| reset noise a step on V_top, sqrt(kT C_ci) / C_T | 32.7 uV | 32.6 uV | 10 % |
-| dV_os / d ln I_ci (runs at I_ci -10 % and +10 %) | 15.0 mV | 15.4 mV | 15 % |
+| V_os | 42.7 mV | 44.3 mV | 15 % |
+| Q_ci = C_ci (V_lsbc + V_os) against C_T times the step | 8.87 fC | 8.74 fC | 10 % |
+| coarse step in fine codes against a 16-code ramp step on C_R | 29.3 | 28.9 | 10 % |
+| kT/C of the V_ci node against .noise of the reset network | 395.5 uV | 409.5 uV | 10 % |
+| dV_os / d ln I_ci (runs at I_ci -10 % and +10 %) | 20.9 mV | 20.6 mV | 15 % |
 
-The hand V_ci node is the MIM (37.85 fF) plus M_ci's gate, 2/3 W L Cox in the CI phase and
-W L Cox in the reset phase, where M_ci conducts with no drain voltage. Overlap and fringe
-capacitance make the simulated node some 3 to 6 % larger, which is why the weight lies 5.6 % low.
-The weight that row 6 uses will take both node capacitances from the extracted netlist
-(design review W5). Dropping V_os from the weight (design review R3) puts it 18 % low, outside
-the check's tolerance.
+The hand V_ci node is the MIM (17.4 fF) plus M_ci's channel, and which part of the channel
+counts depends on the question. Near the trip M_ci is saturated, so the ramp sees 2/3 W L Cox
+(26.7 fF in all). Over a whole step V_ci and Y both go from 0 to V_ci at SW1-off, so the
+channel's inversion charge and its depletion charge follow the whole swing: n W L Cox with the
+slope factor n = 1.3 (35.6 fF in all). With W L Cox alone the charge lay 10.5 % low. In the reset
+phase M_ci conducts with no drain voltage, and the V_ci node holds half of that channel, the
+other half sitting on Y behind it. The reset noise a step on V_top, sqrt(kT C_ci) / C_T, counts
+the charge frozen on the whole node when SW2 opens; ngspice's .noise of Y does not follow
+kT/C in that phase, so that figure is printed but not held to a tolerance. Dropping V_os from
+the weight (design review R3) puts it 17 % low, outside the check's tolerance.
 
 ### 3.2 First cut
 `sizer budget` sizes from the spec file alone. C_T comes from the sampling kT/C (0.13 LSB at
@@ -248,12 +258,16 @@ C_az from what kT/C_ci and the comparator's 120 uV leave of row 1's 0.06 LSB a s
 | figure | first cut | sa_ci_cell now |
 |---|---|---|
 | C_T | 401.7 fF | 400.4 fF (MIM 14 x 14 um) |
-| C_ci = C_R | 40.2 fF | 37.8 fF MIM plus 2.3 fF of M_ci's gate |
+| C_ci = C_R | 40.2 fF | 17.4 fF MIM plus about 18 fF of M_ci's channel |
 | V_lsbc | 222 mV (V_os 27.8 mV in weak inversion) | 205 mV |
 | I_ci | 0.40 uA | 0.30 uA |
 | ramp code, swing over 64 codes | 7.81 mV, 0.50 V | not built |
 | trim step on V_lsbc | 2.25 mV (0.288 LSB), -7.2 % to +6.3 % of s | not built |
 | C_az | at least 60.1 fF | 63.8 fF |
+
+The first cut takes C_ci as one capacitor equal to C_R. In the redesigned cell about half of the
+V_ci node is M_ci's channel, which follows neither the MIM's capacitor corner nor C_R (design
+review W8), so C_ci = C_R holds for the node's value only.
 
 ### 3.3 Row 3 by source
 The step is C_ci times V_ci at SW1-off, so any spread of V_ci at SW1-off, taken relative to
@@ -262,20 +276,21 @@ itself, and V_os by v_char x / (1 + x) per unit of ln I_ci, with x = I_ci t_d / 
 A faster charge also makes the comparator decide sooner: t_d goes as I_ci^-0.38 on this cell,
 which takes back 38 % of the change. The comparator's sinks N1 and N2 move the stage delays, the
 switches leave their channel charge, and the MIM mismatch sets C_ci / C_T. The estimate with the
-simulated operating point agrees with 40 Monte Carlo samples of the schematic cell to 2 %:
+simulated operating point agrees with 40 Monte Carlo samples of the schematic cell to 1 %:
 
 | source | by hand (`sizer budget`) | simulated operating point |
 |---|---|---|
-| M_ci through V_os | 1.91 % | 1.08 % |
-| N1 through the loop delay | 0.33 % | 0.49 % |
-| N2 through the loop delay | 0.18 % | 0.18 % |
-| SW2, SW1 and SAZ charge | 0.25 % together | 0.23 % together |
-| C_ci / C_T | 0.11 % | 0.11 % |
-| VBIAS line, a bank of 100 | 0.19 % | 0.11 % |
-| root-sum-square | 1.97 % | 1.235 % |
-| Monte Carlo, 40 samples | | 1.215 % |
+| M_ci through V_os | 0.94 % | 0.35 % |
+| N1 through the loop delay | 0.10 % | 0.17 % |
+| N2 through the loop delay | 0.07 % | 0.07 % |
+| SW2, SW1 and SAZ charge | 0.34 % together | 0.32 % together |
+| C_ci / C_T | 0.16 % | 0.16 % |
+| VBIAS line, a bank of 100 | 0.09 % | 0.04 % |
+| root-sum-square | 1.02 % | 0.534 % |
+| Monte Carlo, 40 samples | | 0.529 % |
 
-The hand column holds t_d fixed and puts M_ci in weak inversion, so it lies 1.6 times high
-(design review W6). Either way M_ci dominates: the cell's 0.5 % share of row 3 needs M_ci's
-threshold spread, or its lever through the overshoot, cut by about three. The extracted cell
-measures 1.61 % (runs/signoff-2026-12-22.md); its breakdown by source comes with the redesign.
+The hand column holds t_d fixed and puts M_ci in weak inversion, where the 0.42/4 um device now
+runs in moderate inversion (g_m/I_D 9.8 /V against the hand 30 /V), so it lies 1.9 times high
+(design review W6). The estimate leaves out SC and SL, whose channel charge also reaches the
+step. The extracted cell measures 0.79 % (runs/signoff-2026-12-22-row3.md), and the split by
+device group on it is in runs/mismatch_breakdown.md.
