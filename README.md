@@ -15,10 +15,21 @@ Column-Parallel Hybrid ADC Using Self-Adaptive Charge-Injection Cell" (sections 
 Other targets: `make netlists` (netlist/*.spice and layout/params.tcl from templates/ and the
 sizes), `make layout` (Magic: layout/*.tcl -> build/gds/*.gds), `make signoff`,
 `make budget` (`sizer budget`: the first cut, the noise budget and row 3 by source, from the
-spec file), `make bench NAME=ci_steps` (`sizer bench`, below), `make cascode-study` (design review R12, writes runs/cascode_study.md). The scripts
-in scripts/ write the other reports in runs/; each report names its command and commit.
-scripts/equations_report.py writes runs/equations.md: each equation against ngspice, and the
-row 3 estimate against 40 Monte Carlo samples.
+spec file), `make bench NAME=ci_steps` (`sizer bench`, below), `make cascode-study` (design
+review R12, writes runs/cascode_study.md). The scripts in scripts/ write the other reports in
+runs/; each report names its command and commit:
+
+| script | report |
+|---|---|
+| signoff_report.py | a signoff run: checks, ci_steps per corner, ci_sigma's samples |
+| equations_report.py | each equation against ngspice, and the row 3 estimate against 40 samples |
+| mismatch_breakdown.py | row 3 on the extracted cell split by device group |
+| row3_attempts.py | the row 3 redesign's attempts on the schematic |
+| worker_benchmark.py | the corner workers against one ngspice process a simulation |
+| crossings.py | ci_steps at the crossings of studies/crossings.toml, outside CI |
+
+The cell's two decks: benches/ci_steps.sp (34 steps over the span, at every corner) and
+benches/ci_sigma.sp (4 steps under mismatch, bias lines from banks of 100 replicas).
 
 Run `make test` and `signoff` with the venv active (`source .venv/bin/activate` after
 `.ci/run`, or a venv of your own with `pip install -e '.[test]'`). signoff's fault checks run
