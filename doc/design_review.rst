@@ -307,16 +307,19 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - runs/crossings.md
      - listed miss
    * - W9 the cell misses its 0.5 % share of row 3
-     - 0.79 % at tt_27C_1v80 on the extracted cell against the budget sheet's 0.5 % for
-       the cell (stretch row ci_step_sigma_cell_share). On the schematic the switches' channel
-       charge is fixed by C_T = 400 fF and the minimum switch sizes; SC, which is on while the
-       loop closes, and SL, which opens together with SAZ, cost most of it
-       (runs/mismatch_breakdown.md). Four attempts on the schematic went from 1.29 % to 0.64 %
-       and a fifth (V_lsbc 250 mV) gave 0.65 % (runs/row3_attempts.md).
+     - 0.79 % at tt_27C_1v80 on the extracted cell against the budget sheet's 0.5 % for the
+       cell (stretch row ci_step_sigma_cell_share). Split by device group, with the banks
+       frozen (0.715 % in all): M_ci 0.45 %, M_cas 0.35 %, the switches 0.33 % (SC 0.25 %,
+       SL 0.18 %, SW1 0.14 %), N1 and N2 0.15 %, P1 and P2 0.13 %, SAZ 0.11 %
+       (runs/mismatch_breakdown.md). M_cas and the switches move the step far more than they
+       move V_ci at SW1-off, so they act outside the comparator's loop. Five attempts on the
+       schematic went from 1.29 % to 0.64 % (runs/row3_attempts.md).
      - medium
-     - A local clock sequence (SAZ off, then SL off, then SC on while SW2 still holds V_ci, then
-       SW2 off, then SW1 on) takes SL's and SC's charge off the step; a larger C_T scales every
-       fixed charge down. Neither is in this cell. Row 3 (1 %) holds.
+     - Not in this cell. Each of the three large groups needs its own change: M_ci larger (more
+       of its channel on the V_ci node, see W8), M_cas larger, and a local clock sequence (SAZ
+       off, then SL off, then SC on while SW2 still holds V_ci, then SW2 off, then SW1 on) that
+       takes SL's and SC's channel charge off the step. A larger C_T scales every fixed charge
+       down. Row 3 (1 %) holds.
      - Stretch row ci_step_sigma_cell_share
      - listed miss
    * - W10 ci_step_time passed a step that CLK_CI cut

@@ -81,6 +81,13 @@ def main() -> int:
          "the loop delay t_d (V_ci through V_lsbc to TCI through vdd/2) are read from the same run. "
          "tests/test_equations_sim.py asserts each tolerance.", ""]
     L += checks.table(rows)
+    loop = runs["loop"]
+    L += ["", "| operating point, from tests/cases/ci_loop.sp | value |", "|---|---|",
+          f"| I_ci, M_ci's twin at V_ci = V_lsbc | {loop['mci_id_ua'][0]:.4g} uA |",
+          f"| g_m / I_D, (g_m + g_mb) / I_D of M_ci | {loop['mci_gm_id'][0]:.4g}, {loop['mci_gms_id'][0]:.4g} /V |",
+          f"| v_char = I_D / (g_m + g_mb) | {1000 / loop['mci_gms_id'][0]:.4g} mV |",
+          f"| loop delay t_d, of it stage 1 | {checks.mean(loop['delay_ns']):.4g} ns, {checks.mean(loop['stage1_ns']):.4g} ns |",
+          f"| g_m / I_D of N1, N2 | {loop['n1_gm_id'][0]:.4g}, {loop['n2_gm_id'][0]:.4g} /V |"]
     L += ["", f"Loop delay exponent b (t_d ~ I_ci^-b, from I_ci 10 % either side): {checks.delay_exponent(runs):.3f}.",
           "The linear overshoot holds I_ci over t_d; M_ci's current falls as V_ci rises, so it lies high.", "",
           "## The step's mismatch",

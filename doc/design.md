@@ -50,10 +50,11 @@ and C_T a 14 x 14 um MIM (400 fF).
   extracted step is 25.11 mV at tt_27C_1v80 (runs/signoff-2026-12-22-row3.md).
 - M_ci: its source is V_ci, so its current falls as V_ci rises, fast at the start and slow at the
   end, which keeps V_os small. Row 3 is set by M_ci's threshold through V_os (design review R13).
-  At 0.42/1 um it gave 1.0 % of the step's 1.16 % on the schematic. At 0.42/4 um its threshold
-  sigma is 4.2 mV instead of 9.6 mV and it runs at a lower g_m/I_D, so its current spreads less.
-  The wider and shorter alternative of the same area (2/2) adds as much gate capacitance for a
-  smaller gain, because a wide device sits deeper in weak inversion.
+  At 0.42/1 um it set most of the first cell's 1.61 % (runs/signoff-2026-12-22.md). At 0.42/4 um
+  its threshold sigma is 4.2 mV instead of 9.6 mV and it runs at a lower g_m/I_D (9.8 /V on the
+  schematic, runs/equations.md), so its current spreads less. A wider device of the same area would
+  add as much gate capacitance but sit deeper in weak inversion, at a higher g_m/I_D; we reasoned
+  this and did not record a run of it.
 - Bias lines: replicas of M_ci (source on VLSBC) at 0.3 uA set VBIAS, so I_ci = 0.3 uA at
   V_ci = V_lsbc at every corner. A replica of N1 at 3 uA sets VBN. A replica of M_cas at 0.3 uA
   with its source on VXT sets VCAS, so X sits near VXT at every corner (design review R15).
@@ -62,7 +63,8 @@ and C_T a 14 x 14 um MIM (400 fF).
   (V_top = V_ref). With a fixed VCAS of 1.2 V, X moved with M_cas's threshold and the step fell
   over the last steps at fast, hot corners. VXT = 0.35 V and V_ref = 0.70 V leave M_cas about
   0.35 V at the bottom of the span. The plan gives V_ref as about 0.55 to 0.65 V, so 0.70 V is a
-  little above it. Lower VXT or lower V_ref moved the spread up on the extracted cell.
+  little above it. VXT has a window of about 0.30 to 0.45 V: lower slows the charge, higher
+  bends the last steps (design review W12).
 - CI comparator: sinks of 3 uA (N1, 1/2 um) and 6 uA (N2, 2/2 um). The larger current shortens
   the loop delay, and the larger sinks cut their current mismatch, which moves the delay and so
   V_os. Mean VDDA current 5.9 to 6.7 uA over the 21 corners, within the cell's 8 uA share.
@@ -192,9 +194,36 @@ capacitors low is 11 % above 25 mV, outside it (design review W8).
 ### 1.8 Under mismatch, and the cell's 0.5 % share
 The project row ci_step_sigma takes the sigma/mean of ci_sigma's step_mv over 40 samples on the
 extracted cell: 0.79 % at tt_27C_1v80 and 0.78 % at ss_85C_1v62, against 1 %. The cell's share in
-the budget sheet is 0.5 %, a stretch row that reads 0.79 %. runs/mismatch_breakdown.md splits
-the sigma by device group on the extracted cell, and runs/row3_attempts.md records the
-redesign's attempts on the schematic.
+the budget sheet is 0.5 %, a stretch row that reads 0.79 % (design review W9).
+
+The split by device group on the extracted cell keeps one group's mismatch at a time and
+freezes the rest, the bias banks included (runs/mismatch_breakdown.md). The groups add up to
+0.703 % against 0.715 % for the whole run without the banks. Signoff's 0.79 % comes from other
+draws and includes the banks; a sigma from 40 samples is known to about 11 %, so the two agree
+within that, and each bank's threshold spread is a tenth of its column device's.
+
+| group | step sigma/mean | V_ci at SW1-off sigma/mean |
+|---|---|---|
+| M_ci | 0.446 % | 0.442 % |
+| M_cas | 0.354 % | 0.047 % |
+| switches (SC 0.253 %, SL 0.180 %, SW1 0.141 %, SW2 0.040 %) | 0.330 % | 0.074 % |
+| N1 and N2 | 0.152 % | 0.148 % |
+| P1 and P2 | 0.130 % | 0.096 % |
+| SAZ | 0.108 % | 0.048 % |
+| capacitors | 0.071 % | 0.006 % |
+| logic | 0.069 % | 0.051 % |
+
+M_ci acts through V_os, as the equations say: its share of the step and of V_ci at SW1-off are
+the same, and the hand figure, 0.398 %, is 0.89 times the simulated one. M_cas and the switches
+move the step but hardly V_ci at SW1-off, so their charge reaches C_T outside the comparator's
+loop. SC's channel is on while the loop closes, and SL opens together with SAZ, so their channel
+charge lands on the charge node or on the comparator's reference. The five attempts of the
+redesign (runs/row3_attempts.md, schematic) took the step from 1.29 % to 0.64 %; the largest
+gains came from M_ci's length and from M_cas's width.
+
+Under the same samples the longest charge time of a column is 21.6 +- 0.5 ns at tt_27C_1v80 and
+24.5 +- 0.4 ns at ss_85C_1v62: mean + 4.5 sigma is 26.5 ns, inside the 35 ns CI phase (design
+review R16).
 
 ## 2. Rules for blocks not built yet
 These rules come from the cases of the second review of the plan (C1 to C3 in the review table).
