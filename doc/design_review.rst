@@ -54,7 +54,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - tests/test_equations_sim.py: the weight C_ci dV_ci / (C_R V_ramp_lsb) against
        dV_top(step) / dV_top(one ramp code) on the redesigned schematic cell, 29.3 against
        28.9 codes (+1.4 %, tolerance 10 %), and the weight on V_lsbc alone misses by -16.6 %
-       (runs/equations.md at 72faab5). The 0.1-code check needs the extracted node
+       (runs/equations.md at dabb258). The 0.1-code check needs the extracted node
        capacitances (W5).
      - partly
    * - R4 the redundancy covered one sign only
@@ -265,7 +265,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
    * - W5 the hand node capacitance misses the weight
      - On the first cell the hand V_ci node (MIM plus 2/3 W L Cox of M_ci) put the weight 5.6 %
        low. With M_ci at 0.42/4 um a step moves n W L Cox of channel charge, and the hand weight
-       with it lies 1.4 % high, 29.3 codes against 28.9 (runs/equations.md at 72faab5). Design
+       with it lies 1.4 % high, 29.3 codes against 28.9 (runs/equations.md at dabb258). Design
        review R3 asks for 0.1 code.
      - medium
      - The weight that row 6 uses must take C_ci,node and C_R,node from the extracted netlist

@@ -243,7 +243,7 @@ and signoff judge the same rows. `sizer budget` prints the first cut and the bud
 it, and an estimate of row 3 for the committed cell. The equations live in src/sizer/equations.py.
 Each is held against one ngspice run of the schematic cell at tt_27C_1v80
 (tests/test_equations_sim.py). The figures below are those of the redesigned cell, from
-runs/equations.md at 72faab5.
+runs/equations.md at dabb258.
 
 ### 3.1 The charge loop
 M_ci's gate sits at VBIAS and its source on V_ci, so its current falls by e for every
