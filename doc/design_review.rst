@@ -107,7 +107,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        VLSBC; C_az >= 60 fF.
      - tests/test_equations_sim.py: kT/C of the V_ci node against the .noise integral of the
        reset network, 395.5 against 409.5 uV on the redesigned cell (runs/equations.md at
-       72faab5). The error a step on V_top, which counts M_ci's channel too, is printed but not
+       dabb258). The error a step on V_top, which counts M_ci's channel too, is printed but not
        checked: the .noise of Y behind the channel does not follow kT/C. ``sizer budget``
        recomputes C_az >= 60.1 fF with 120 uV for the CI comparator; C_az is 63.8 fF (see W14).
        Still to come: trnoise_check and the comparators' .noise.
@@ -278,7 +278,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        cell it gave 1.97 % where 40 samples of the schematic gave 1.215 %; on the redesigned cell
        1.02 % where they give 0.529 %. With the simulated operating point (g_m / I_D 9.8, a loop
        delay that shortens as I_ci^-0.38) the same terms give 0.534 % (runs/equations.md at
-       72faab5).
+       dabb258).
      - low
      - Kept on the safe side on purpose for a first cut. Sizing decisions on row 3 take the
        operating point from a simulation.
