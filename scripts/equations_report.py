@@ -54,7 +54,7 @@ def main() -> int:
     spec = specfile.load(ROOT / "spec" / "column_adc.toml")
 
     runs = checks.run_cases(ROOT, work / "cases")
-    deck = checks.deck_inputs(ROOT, spec.budget["slope_factor"])
+    deck = checks.deck_inputs(ROOT)
     rows = checks.comparisons(runs, deck)
     bad = [c.name for c in rows if not c.agrees]
     if bad:

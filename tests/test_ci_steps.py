@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from sizer import bench, equations as eq, sim
+from sizer import bench, equations as eq, sim, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 NAMES = ["each_step_mv", "step_mv", "tci_off_mv", "step_ns", "spread_lsb", "vbias_mv", "vbn_mv", "vcas_mv",
@@ -32,9 +32,9 @@ def test_step_mv_is_the_mean_step_printed_once(tt_run):
 
 # C_ci by hand is the MIM plus M_ci's channel, n W L Cox: V_ci and Y both start a step at 0 and
 # end it at V_ci at SW1-off, so the channel's charge and its depletion charge follow the whole
-# swing (n = 1.3, the spec file's slope factor). Junctions, overlaps and the C_az path are left
-# out, so 10 % catches a factor of 2 or a swapped sign.
-SLOPE_FACTOR = 1.3
+# swing (n, the spec file's slope factor). Junctions, overlaps and the C_az path are left out, so
+# 10 % catches a factor of 2 or a swapped sign.
+SLOPE_FACTOR = spec.load(ROOT / "spec" / "column_adc.toml").budget["slope_factor"]
 
 
 def test_step_against_hand_calculation(tt_run):

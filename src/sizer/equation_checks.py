@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, equations as eq, sim
+from . import bench, equations as eq, sim, spec as specfile
 
 CORNER = "tt_27C_1v80"
 LOOP = ["mci_gm_id", "mci_gms_id", "mci_id_ua", "step_mv", "v_off_mv", "delay_ns",
@@ -87,8 +87,9 @@ class Deck:
     mci_l: float
 
 
-def deck_inputs(root: Path, slope_factor: float = 1.3) -> Deck:
+def deck_inputs(root: Path) -> Deck:
     p = bench.bench_params((Path(root) / "tests" / "cases" / "ci_loop.sp").read_text())
+    slope_factor = specfile.load(Path(root) / "spec" / "column_adc.toml").budget["slope_factor"]
     s = bench.sizes(root, "sa_ci_cell")
     c_ci = eq.mim_cap(p["cap_cci"], p["cap_cci"])
     c_r = eq.mim_cap(p["cap_cr"], p["cap_cr"])
