@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := sa_ci_cell
 CONFIG := signoff/column_adc.toml
 
-.PHONY: all netlists layout test signoff budget bench clean
+.PHONY: all netlists layout test signoff budget bench size clean
 all: netlists layout signoff
 
 netlists:
@@ -36,6 +36,11 @@ budget:
 bench:
 	@test -n "$(NAME)" || { echo "make bench NAME=<deck of benches/>"; exit 1; }
 	$(PY) -m sizer.cli bench $(NAME) $(ARGS)
+
+# make size TRIALS=N [ARGS="--storage URL --study NAME --worker I"]: Optuna trials from the committed sizes
+TRIALS ?= 2
+size:
+	$(PY) -m sizer.cli size --trials $(TRIALS) $(ARGS)
 
 clean:
 	rm -rf build

@@ -100,7 +100,6 @@ def test_bad_corner_name_fails(name):
 
 
 # the bias generator's replicas are the cell's devices, and both cell decks agree
-REPLICAS = {"rep_ci": "mci", "rep_n": "n1", "rep_cas": "mcas"}
 SHARED = ["vref", "vlsbc", "vxt", "ibn", "ibias", "cap_ct", "cap_cci"]
 
 
@@ -108,8 +107,9 @@ SHARED = ["vref", "vlsbc", "vxt", "ibn", "ibias", "cap_ct", "cap_cci"]
 def test_replicas_have_the_cell_sizes(deck):
     p = bench.bench_params((ROOT / "benches" / f"{deck}.sp").read_text())
     s = bench.sizes(ROOT, "sa_ci_cell")
-    for replica, device in REPLICAS.items():
-        assert (p[f"{replica}_w"], p[f"{replica}_l"]) == (s[f"{device}_w"], s[f"{device}_l"]), replica
+    assert len(bench.REPLICAS) == 6
+    for replica, size in bench.REPLICAS.items():
+        assert p[replica] == s[size], replica
 
 
 def test_cell_decks_share_their_levels():

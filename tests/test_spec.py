@@ -89,12 +89,13 @@ def test_templates(real):
 
 
 def test_variables(real):
-    assert len(real.variables) == 17
+    assert len(real.variables) == 18
     assert real.variables[0] == spec.Variable("mci_w", "sa_ci_cell", 0.42, 8.0, log=True)
     assert real.variable("caz_w") == spec.Variable("caz_w", "sa_ci_cell", 5.4, 8.0)
     assert real.variable("ibias") == spec.Variable("ibias", "ci_steps", 0.1e-6, 2.0e-6, log=True, unit="A")
     assert real.variable("vlsbc") == spec.Variable("vlsbc", "ci_steps", 0.12, 0.30, unit="V")
-    assert real.variable("cap_cci") == spec.Variable("cap_cci", "ci_steps", 3.0, 6.0)
+    assert real.variable("cap_cci") == spec.Variable("cap_cci", "ci_steps", 2.0, 6.0)
+    assert real.variable("vxt") == spec.Variable("vxt", "ci_steps", 0.30, 0.45, unit="V")
     for variable in real.variables:
         assert variable.low < variable.high
 
@@ -265,6 +266,12 @@ mci_share = 0.0035
 comparator_share = 0.0025
 other_share = 0.002
 vdda_ua_cell = 8
+""",
+    "optimise": """\
+[optimise]
+seed = 7
+prune_tolerance = 0.5
+polish_evaluations = 8
 """,
     "templates": """\
 [templates]
@@ -456,7 +463,7 @@ def test_failures(tmp_path, edits, file, words, at):
         assert message.startswith(f"{file}:{_line(tmp_path, file, at)}:"), message
 
 
-@pytest.mark.parametrize("table", ["converter", "timing", "trim", "budget", "templates"])
+@pytest.mark.parametrize("table", ["converter", "timing", "trim", "budget", "optimise", "templates"])
 def test_missing_section(tmp_path, table):
     with pytest.raises(SpecError, match=re.escape(f"{OWN}: the [{table}] table is missing")):
         spec.load(_write(tmp_path, drop=[table]))

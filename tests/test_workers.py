@@ -54,6 +54,17 @@ def test_mismatch_samples_differ_and_repeat(tmp_path):
     assert zero_again == zero
 
 
+def test_sample_k_is_the_same_draw_on_another_worker(tmp_path):
+    # the optimiser splits a Monte Carlo set over several mismatch workers by k
+    with ngspice.Worker(TT, loop_deck(), CELL, tmp_path / "a", {"ibias": 0.3e-6}, mismatch=True) as a, \
+         ngspice.Worker(TT, loop_deck(), CELL, tmp_path / "b", {"ibias": 0.3e-6}, mismatch=True) as b:
+        a.sample(0, names=NAMES)
+        a.sample(1, names=NAMES)
+        after_others = a.sample(2, names=NAMES)
+        alone = b.sample(2, names=NAMES)
+    assert alone == after_others
+
+
 def test_worker_agrees_with_a_batch_run_of_ci_steps(tmp_path):
     """Second simulation: the same deck and models in `ngspice -b`."""
     text = (ROOT / "benches" / "ci_steps.sp").read_text()

@@ -30,6 +30,11 @@ def bench_params(bench_text: str) -> dict[str, float]:
     return out
 
 
+# Deck parameters that copy a size of sa_ci_cell: the bias generator's replicas
+REPLICAS = {"rep_ci_w": "mci_w", "rep_ci_l": "mci_l", "rep_n_w": "n1_w", "rep_n_l": "n1_l",
+            "rep_cas_w": "mcas_w", "rep_cas_l": "mcas_l"}
+
+
 def sizes(root: Path, cell: str) -> dict[str, float]:
     """The chosen sizes of one cell, read and checked by the netlist generator's reader."""
     return netlists.read_sizes(Path(root) / "sizing" / "column_adc.sizes.toml")[cell]

@@ -3,12 +3,15 @@ from __future__ import annotations
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from . import bench, budget, netlists, ngspice, sim, spec as specfile
 
 # Cells whose templates exist; the others of architecture 1.2 are not drawn yet.
 BUILT_CELLS = ["sa_ci_cell"]
+# Cells whose layout width src/sizer/layout.py estimates
+WIDTH_ESTIMATES = ["sa_ci_cell"]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -29,9 +32,22 @@ def main(argv: list[str] | None = None) -> int:
     r.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                    help="a size or a .param of the deck for this run (schematic only); repeat it")
     r.add_argument("--spec", default="spec/column_adc.toml")
+    z = sub.add_parser("size", help="size a cell with Optuna over every corner and the Monte Carlo set")
+    z.add_argument("--trials", type=int, required=True, help="Optuna trials of this process")
+    z.add_argument("--cell", default="sa_ci_cell")
+    z.add_argument("--study", default="", help="study name (default: the cell's)")
+    z.add_argument("--storage", default="", help="Optuna storage URL (default: sqlite:///build/optuna/STUDY.db)")
+    z.add_argument("--worker", type=int, default=0,
+                   help="index of this process among those sharing the study; its sampler seed is the base plus it")
+    z.add_argument("--polish", type=int, default=-1, help="polish candidates (default: the spec file's)")
+    z.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: nproc)")
+    z.add_argument("--mismatch-workers", type=int, default=0, help="mismatch workers a sampled corner (default: --jobs)")
+    z.add_argument("--spec", default="spec/column_adc.toml")
     args = ap.parse_args(argv)
     if args.cmd == "bench":
         return run_bench_command(args)
+    if args.cmd == "size":
+        return run_size_command(args)
     if args.cmd == "budget":
         try:
             spec = specfile.load(Path(args.spec))
@@ -84,6 +100,65 @@ def run_bench_command(args) -> int:
     except (specfile.SpecError, sim.SimError, ngspice.WorkerError, netlists.NetlistError) as e:
         print(f"sizer bench: {e}", file=sys.stderr)
         return 1
+    return 0
+
+
+def run_size_command(args) -> int:
+    from . import optimise
+
+    workers = None
+    try:
+        spec = specfile.load(Path(args.spec))
+        root = spec.root
+        study = args.study or args.cell
+        storage = args.storage
+        if not storage:
+            (root / "build" / "optuna").mkdir(parents=True, exist_ok=True)
+            storage = f"sqlite:///{root / 'build' / 'optuna' / study}.db"
+        decks = {b: bench.bench_params((root / "benches" / f"{b}.sp").read_text())
+                 for b in spec.benches if (root / "benches" / f"{b}.sp").is_file()}
+        sized = netlists.read_sizes(root / "sizing" / "column_adc.sizes.toml")
+        if args.cell not in sized:
+            raise optimise.OptimiseError(f"cell {args.cell}: sizing/column_adc.sizes.toml has no [{args.cell}]")
+        committed = sized[args.cell]
+        plan = optimise.make_plan(spec, args.cell, committed, decks)
+        width = None
+        if args.cell in WIDTH_ESTIMATES:
+            from . import layout
+
+            def width(sizes):
+                return layout.width_estimate({**committed, **sizes})
+        polish = spec.optimise["polish_evaluations"] if args.polish < 0 else args.polish
+        seed = spec.optimise["seed"]
+        started, cpu = time.monotonic(), optimise.cpu_seconds()
+        print(f"sizer size: study {study} in {storage}, cell {args.cell}, {len(plan.variables)} variables, "
+              f"{len(plan.rows)} rows, seed {seed} + worker {args.worker}")
+        workers = optimise.Workers(spec, plan, root / "build" / "runs" / f"size_{study}_{args.worker}",
+                                   args.jobs or None, args.mismatch_workers or None)
+        outcome = optimise.optimise(plan, workers, args.trials, storage, study, seed, args.worker, polish, width)
+        loads, workers_active = workers.model_loads, workers.active
+        workers.close()
+        workers = None
+        spent = optimise.cpu_seconds() - cpu
+        optimise.record_run(storage, study, args.worker, {
+            "trials": args.trials, "polished": outcome.polished, "cpu_s": spent, "loads": loads,
+            "wall_s": time.monotonic() - started, "jobs": workers_active})
+        print(f"trials in the study: {outcome.trials} ({', '.join(f'{n} {s}' for s, n in sorted(outcome.states.items()))}); "
+              f"polished {outcome.polished}; model loads {loads}; "
+              f"CPU {spent / 60:.1f} min, wall {(time.monotonic() - started) / 60:.1f} min")
+        if outcome.best is None:
+            print("sizer size: no accepted candidate yet", file=sys.stderr)
+            return 1
+        path = optimise.write_sizes(root / "build" / "sizing" / f"{study}.sizes.toml", root, plan, outcome,
+                                    study, storage, seed + args.worker)
+        print(f"best: trial {outcome.best_trial}; wrote {path}")
+    except (specfile.SpecError, sim.SimError, ngspice.WorkerError, netlists.NetlistError,
+            optimise.OptimiseError, ValueError) as e:
+        print(f"sizer size: {e}", file=sys.stderr)
+        return 1
+    finally:
+        if workers is not None:
+            workers.close()
     return 0
 
 

@@ -20,7 +20,8 @@ KIT = "sky130"
 NAME = re.compile(r"^[A-Za-z0-9_.+-]+$")
 
 # Keys of the sizer's own file
-SPEC_KEYS = ("include", "project_rows", "converter", "timing", "trim", "budget", "templates", "variable")
+SPEC_KEYS = ("include", "project_rows", "converter", "timing", "trim", "budget", "optimise", "templates",
+             "variable")
 VARIABLE_KEYS = ("name", "cell", "low", "high", "log", "integer", "unit")
 
 # Numbers of each section and what each must be. Every key is required, so a key added to
@@ -62,6 +63,11 @@ SECTIONS = {
         "comparator_share": "positive",
         "other_share": "positive",
         "vdda_ua_cell": "positive",
+    },
+    "optimise": {
+        "seed": "index",
+        "prune_tolerance": "positive",
+        "polish_evaluations": "index",
     },
 }
 
@@ -148,6 +154,7 @@ class Spec:
     timing: dict
     trim: dict
     budget: dict
+    optimise: dict
     benches: tuple[str, ...] = ()
 
     def row(self, name: str) -> Row:
@@ -610,5 +617,6 @@ def load(path, root=None) -> Spec:
         timing=sections["timing"],
         trim=sections["trim"],
         budget=sections["budget"],
+        optimise=sections["optimise"],
         benches=tuple(benches),
     )

@@ -1,0 +1,160 @@
+"""Report of a sizing study: its trials and CPU time, then its best candidate against the
+committed sizes, both run again at every corner and over the Monte Carlo sets."""
+from __future__ import annotations
+
+import argparse
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(HERE / "src"))
+
+from sizer import bench, netlists, optimise, samples, spec as specfile  # noqa: E402
+
+SHOWN = ["spread_lsb", "below_ref_mv", "step_ns", "ia_ua", "step_mv"]
+
+
+def _value(v: float) -> str:
+    return f"{v:.4g}"
+
+
+def trial_table(plan, trials) -> list[str]:
+    lines = ["| trial | from | state | corners | samples | least margin (row, corner) | note |",
+             "|---|---|---|---|---|---|---|"]
+    for t in trials:
+        a = t.user_attrs
+        rows = a.get("rows", {})
+        binding = {r.name for r in plan.binding}
+        judged = [(m, name, c) for name, (_, c, m) in rows.items() if name in binding]
+        least = min(judged) if judged else None
+        text = f"{least[0]:+.3f} ({least[1]}, {least[2]})" if least else ""
+        note = a.get("reason", "") if a.get("state") != optimise.ACCEPTED else ""
+        lines.append(f"| {t.number} | {a.get('source', 'tpe')} | {a.get('state', t.state.name.lower())} | "
+                     f"{a.get('corners_done', '')} | {a.get('samples_done', '')} | {text} | {note} |")
+    return lines
+
+
+def corner_lines(verdicts: dict[str, optimise.Verdict], corners: list[str]) -> list[str]:
+    names = list(verdicts)
+    head = "| corner | " + " | ".join(f"{f} ({n})" for f in SHOWN[:-1] for n in names) + " |"
+    lines = [head, "|---" * (1 + len(names) * (len(SHOWN) - 1)) + "|"]
+    for c in corners:
+        cells = []
+        for f in SHOWN[:-1]:
+            for n in names:
+                got = verdicts[n].figures[("ci_steps", c)][f]
+                cells.append(_value(max(got)))
+        lines.append(f"| {c} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def sample_lines(verdicts: dict[str, optimise.Verdict]) -> list[str]:
+    lines = ["| corner | candidate | samples | step mean (mV) | sigma (mV) | sigma/mean |", "|---|---|---|---|---|---|"]
+    for (b, c) in sorted(next(iter(verdicts.values())).samples):
+        for n, v in verdicts.items():
+            drawn = v.samples[(b, c)]
+            s = samples.summary([drawn[k]["step_mv"][0] for k in sorted(drawn)])
+            lines.append(f"| {c} | {n} | {s.count} | {s.mean:.4f} | {s.sigma:.4f} | {100 * s.relative:.3f} % |")
+    return lines
+
+
+def row_lines(plan, verdicts: dict[str, optimise.Verdict]) -> list[str]:
+    names = list(verdicts)
+    lines = ["| row | limit | " + " | ".join(f"{n}: worst (corner), margin" for n in names) + " |",
+             "|---|---|" + "---|" * len(names)]
+    for row in plan.rows:
+        limit = " ".join(f"{k} {v:g}" for k, v in (("min", row.min), ("max", row.max)) if v is not None)
+        limit += " (stretch)" if row.stretch else ""
+        cells = []
+        for n in names:
+            w = verdicts[n].worst[row.name]
+            cells.append(f"{w.value:.4g} ({w.corner}), {w.margin:+.3f}")
+        lines.append(f"| {row.name} | {limit} {row.unit or ''} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--study", default="sa_ci_cell")
+    ap.add_argument("--storage", default="")
+    ap.add_argument("--jobs", type=int, default=0)
+    ap.add_argument("--out", required=True)
+    args = ap.parse_args()
+
+    import optuna
+
+    spec = specfile.load(HERE / "spec" / "column_adc.toml")
+    storage = args.storage or f"sqlite:///{HERE / 'build' / 'optuna' / args.study}.db"
+    study = optuna.load_study(study_name=args.study, storage=storage)
+    decks = {b: bench.bench_params((HERE / "benches" / f"{b}.sp").read_text()) for b in spec.benches}
+    committed = netlists.read_sizes(HERE / "sizing" / "column_adc.sizes.toml")["sa_ci_cell"]
+    plan = optimise.make_plan(spec, "sa_ci_cell", committed, decks)
+    best = optimise.best_trial(study)
+    if best is None:
+        raise SystemExit(f"study {args.study}: no accepted candidate")
+
+    # the study's own figures
+    trials = study.get_trials(deepcopy=False)
+    runs = [v for k, v in sorted(study.user_attrs.items()) if k.startswith("run_")]
+    cpu = sum(r["cpu_s"] for r in runs)
+    wall = sum(r["wall_s"] for r in runs)
+    states = {}
+    for t in trials:
+        state = t.user_attrs.get("state", t.state.name.lower())
+        states[state] = states.get(state, 0) + 1
+    full = sum(1 for t in trials if t.user_attrs.get("samples_done", 0) > 0)
+
+    # best and committed again, with every figure kept
+    from sizer import layout
+
+    def width(sizes):
+        return layout.width_estimate({**committed, **sizes})
+
+    workers = optimise.Workers(spec, plan, HERE / "build" / "runs" / f"report_{args.study}", args.jobs or None)
+    try:
+        candidate = {v.name: best.params[v.name] for v in plan.variables}
+        verdicts = {"committed": optimise.judge(plan, workers, dict(plan.start), [], None, width),
+                    f"trial {best.number}": optimise.judge(plan, workers, candidate, [], None, width)}
+    finally:
+        workers.close()
+    again = verdicts[f"trial {best.number}"]
+    stored = best.user_attrs["rows"]
+    differ = [name for name, (value, _, _) in stored.items()
+              if not math.isclose(again.worst[name].value, value, rel_tol=1e-9)]
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=HERE, capture_output=True,
+                            text=True).stdout.strip()
+    L = [f"# Sizing run of sa_ci_cell: study {args.study}", "",
+         f"Generated by `python3 scripts/sizing_report.py --study {args.study} --out {args.out}` at commit "
+         f"{commit}, from the study in {storage}.", "",
+         "## The run", "",
+         "| trials | by state | full candidates (all corners and samples) | polish points | CPU | wall | "
+         "candidates per CPU-hour | full candidates per CPU-hour |",
+         "|---|---|---|---|---|---|---|---|",
+         f"| {len(trials)} | {', '.join(f'{n} {s}' for s, n in sorted(states.items()))} | {full} | "
+         f"{sum(r['polished'] for r in runs)} | {cpu / 60:.1f} min | {wall / 60:.1f} min | "
+         f"{len(trials) / (cpu / 3600):.1f} | {full / (cpu / 3600):.1f} |", "",
+         "CPU counts the sizer and its ngspice children, as each `sizer size` process recorded it in the study "
+         f"({len(runs)} process runs, {', '.join(str(r['jobs']) + ' jobs' for r in runs)}).", "",
+         *trial_table(plan, trials), "",
+         "## Best candidate against the committed sizes", "",
+         f"Both were run again here on the schematic (parametric netlists), at every corner and over both "
+         f"Monte Carlo sets. The rerun of trial {best.number} "
+         + ("gave the figures that the study holds for it, to 1e-9." if not differ else
+            f"differs from the study's figures in {', '.join(differ)}."), "",
+         "| variable | committed | best |", "|---|---|---|",
+         *[f"| {v.name} | {plan.start[v.name]:.4g} | {candidate[v.name]:.4g} |" for v in plan.variables], "",
+         f"Estimated layout width: committed {width({}):.2f} um, best {width({k: candidate[k] for k in candidate if k in committed}):.2f} um.", "",
+         *row_lines(plan, verdicts), "",
+         "Per corner (the worst value over the steps where a figure is printed once a step):", "",
+         *corner_lines(verdicts, [c for _, c in plan.corner_jobs()]), "",
+         *sample_lines(verdicts), ""]
+    Path(args.out).write_text("\n".join(L))
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

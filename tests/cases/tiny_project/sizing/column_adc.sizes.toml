@@ -1,0 +1,3 @@
+[tiny_inverter]
+p_w = 1.0
+n_w = 0.5

@@ -15,7 +15,8 @@ Column-Parallel Hybrid ADC Using Self-Adaptive Charge-Injection Cell" (sections 
 Other targets: `make netlists` (netlist/*.spice and layout/params.tcl from templates/ and the
 sizes), `make layout` (Magic: layout/*.tcl -> build/gds/*.gds), `make signoff`,
 `make budget` (`sizer budget`: the first cut, the noise budget and row 3 by source, from the
-spec file), `make bench NAME=ci_steps` (`sizer bench`, below), `make cascode-study` (design
+spec file), `make bench NAME=ci_steps` (`sizer bench`, below), `make size TRIALS=N` (`sizer size`,
+below), `make cascode-study` (design
 review R12, writes runs/cascode_study.md). The scripts in scripts/ write the other reports in
 runs/; each report names its command and commit:
 
@@ -49,6 +50,38 @@ as parametric netlists (build/runs/RUN/netlists/, written with spicelib's SpiceE
 size can be altered. One more worker loads the tt_mm section for mismatch and draws sample k by
 `setseed 1000 + k` then reset. An ngspice error, a crash, a missing or unparsed figure, or a run
 that outlives the wall-clock guard fails with the corner, the deck and the candidate named.
+
+## Sizing
+`sizer size --trials N` sizes sa_ci_cell on the schematic. Optuna's TPE sampler (seeded from the
+spec file's [optimise] table) proposes the [[variable]] entries of the spec file; the first trial
+of a new study is the committed sizes. Each candidate runs the cell's rows at every corner,
+corners that were worst for earlier candidates first, then the Monte Carlo sets of the sampled
+rows (40 samples at tt_27C_1v80 and 40 at ss_85C_1v62, split by sample over several mismatch
+workers). A candidate is accepted only with a figure for every row, corner and sample, and with
+every binding row met. One that is out of a binding row by more than `prune_tolerance` (in the
+row's normalised margin) is pruned as soon as a batch of corners shows it. A missing, NaN or
+unparsed figure, or an ngspice error, rejects it. The rows are the cell's project rows and its
+VDDA current against the budget sheet's `vdda_ua_cell`.
+
+The score is the sum of the binding rows' normalised shortfalls; among accepted candidates the
+larger least margin wins, then the smaller VDDA current times the estimated layout width. After
+the trials, SciPy's Powell method polishes the study's best candidate over the continuous
+variables (`--polish N` candidates, by default the spec file's count), under the same rule; the
+polish adds its points to the study, so the best is never worse than its start.
+
+A run prints a line a trial and writes the best accepted candidate to
+build/sizing/STUDY.sizes.toml, with the study, trial, seed and commit. That file is a proposal:
+sizing/column_adc.sizes.toml takes its values only after `signoff sim` on the extracted layout
+confirms them. The study lives in build/optuna/STUDY.db (SQLite), so a second run of the same
+study resumes it. Several processes can share one study, each with its own `--worker` index
+(its sampler seed is the base plus the index):
+
+    sizer size --trials 20 --study sa_ci_cell --storage sqlite:///$PWD/build/optuna/sa_ci_cell.db --worker 1
+
+To spread a study over machines, point every process at one PostgreSQL database instead, for
+example `--storage postgresql://sizer@dbhost/sizing` (Optuna reaches it through SQLAlchemy, so
+each machine needs a PostgreSQL driver such as psycopg2, which the project does not install).
+Each machine needs the same checkout, since candidates are run on its own copy of the decks.
 
 ## Tools it needs
 - `signoff`: the project's sign-off command. Its last line is the verdict; only
