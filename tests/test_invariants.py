@@ -277,3 +277,18 @@ def test_polish_runs_its_count_and_keeps_the_best(tmp_path):
     assert len(polished) == 4
     best = study.trials[outcome.best_trial]
     assert tuple(best.user_attrs["key"]) <= tuple(start.user_attrs["key"])
+
+
+def test_rejected_trial_reaches_optuna_as_pruned_with_a_penalty(tmp_path):
+    import optuna
+
+    class Broken(Smooth):
+        def run(self, jobs, candidate):
+            return ["ngspice reported: Error: measure t_off when(WHEN) : out of interval"] * len(jobs)
+
+    outcome, study = _run(tmp_path, "broken", trials=2, stub=Broken())
+    assert outcome.best is None
+    for t in study.trials:
+        assert t.state == optuna.trial.TrialState.PRUNED
+        assert t.user_attrs["state"] == REJECTED
+        assert list(t.intermediate_values.values()) == [optimise.PENALTY]

@@ -21,7 +21,7 @@ from . import samples as mc
 from .spec import Row, Spec, Variable
 
 ACCEPTED, MISSED, PRUNED, REJECTED = "accepted", "missed", "pruned", "rejected"
-# score of a polish point that has no figure at all, so that Powell steps away from it
+# score of a candidate that has no figure at all, so that the search steps away from it
 PENALTY = 1e3
 
 # The cell's VDDA current against its share of row 4 in the budget sheet
@@ -30,10 +30,6 @@ BUDGET_ROWS = {"sa_ci_cell": ("ci_cell_current", "ci_steps.ia_ua", "vdda_ua_cell
 
 class OptimiseError(Exception):
     pass
-
-
-class Rejected(Exception):
-    """A trial whose candidate lacks a figure: Optuna records it as failed."""
 
 
 # The plan: rows, corners and variables of one cell
@@ -464,10 +460,13 @@ def optimise(plan: Plan, evaluator, trials: int, storage: str | None, study_name
         if verdict.state == PRUNED:
             raise optuna.TrialPruned(verdict.reason)
         if verdict.state == REJECTED:
-            raise Rejected(verdict.reason)
+            # TPE ignores failed trials, so a rejection goes to Optuna as a pruned trial with a
+            # penalty, and the sampler learns to keep away from it
+            trial.report(PENALTY, verdict.corners_done + verdict.samples_done + 1)
+            raise optuna.TrialPruned(verdict.reason)
         return verdict.score(plan)
 
-    study.optimize(objective, n_trials=trials, catch=(Rejected,))
+    study.optimize(objective, n_trials=trials)
 
     polished = 0
     best = best_trial(study)
