@@ -64,12 +64,13 @@ def _apart(gap: float) -> float:
 
 
 def width_estimate(sizes: dict[str, float]) -> float:
-    """Width in um of sa_ci_cell drawn with these sizes (the [sa_ci_cell] table).
+    """Width in um of sa_ci_cell (the GDS bounding box) drawn with these sizes.
 
-    The script puts the right edge at W = xk + 1.14, where xk (the CLKB line) is moved right
-    only for the logic row and for C_az. The comparator row, the N row and the charge path can
-    run into the lines next to them instead. Here xk, or the logic row, moves as far as each of
-    them needs, so a colliding point gets the wider cell a clean layout would need.
+    The script puts the right edge at W = xk + 1.14 and moves the CLKB line xk right only for
+    the logic row and for C_az. The comparator row, the N row and the charge path can run into
+    the lines next to them instead, at the same W. Here xk (or the logic row, for the N
+    row) moves as far as they need, so a point that collides in Magic gets the width a clean
+    layout would take.
     """
     s = _checked(sizes)
 
@@ -117,17 +118,17 @@ def width_estimate(sizes: dict[str, float]) -> float:
     vci_offset = sw2_half + 0.3 + NFET_CONTACT
     path = sw2_half + 0.3 + _nfet(s["mci_l"]) + 0.3 + _nfet(s["sw1_l"]) + 0.3 + _nfet(s["mcas_l"])
 
-    # The VSS shield runs midway between the VCI line and xk, past SC's source.
+    # The VSS shield runs up midway between the VCI line and xk.
     xk = max(
         xk_logic,
         xk_caz,
-        x_sc_source + VIA1_TO_LINE + vci_offset / 2,
-        max(x_azl + VIA1_TO_LINE, x_azl_via + VIA2_TO_LINE) + vci_offset,
-        XT + VIA1_TO_LINE - NFET_CONTACT + path,
+        x_sc_source + VIA1_TO_LINE + vci_offset / 2,                        # SC to the shield
+        max(x_azl + VIA1_TO_LINE, x_azl_via + VIA2_TO_LINE) + vci_offset,   # AZL to VCI
+        XT + VIA1_TO_LINE - NFET_CONTACT + path,                            # VTOP to TCI
     )
 
-    # SC's source via and the VCI line (met2), SW2's source strap and the p-ring's right side
-    # (met1) are pairs on one net
+    # SC's source via meets the VCI line on met2, and SW2's source strap meets the p-ring's
+    # right side on met1. Each pair is one net.
     xk += _apart(xk - vci_offset - 0.07 - (x_sc_source + 0.13))
     ring_shift = _apart(0.55 - (sw2_half - NFET_CONTACT + 0.115))
 
