@@ -90,11 +90,11 @@ def test_templates(real):
 
 def test_variables(real):
     assert len(real.variables) == 18
-    assert real.variables[0] == spec.Variable("mci_w", "sa_ci_cell", 0.42, 8.0, log=True)
+    assert real.variables[0] == spec.Variable("mci_w", "sa_ci_cell", 0.42, 1.0, log=True)
     assert real.variable("caz_w") == spec.Variable("caz_w", "sa_ci_cell", 5.4, 8.0)
-    assert real.variable("ibias") == spec.Variable("ibias", "ci_steps", 0.1e-6, 2.0e-6, log=True, unit="A")
-    assert real.variable("vlsbc") == spec.Variable("vlsbc", "ci_steps", 0.12, 0.30, unit="V")
-    assert real.variable("cap_cci") == spec.Variable("cap_cci", "ci_steps", 2.0, 6.0)
+    assert real.variable("ibias") == spec.Variable("ibias", "ci_steps", 0.15e-6, 1.0e-6, log=True, unit="A")
+    assert real.variable("vlsbc") == spec.Variable("vlsbc", "ci_steps", 0.15, 0.30, unit="V")
+    assert real.variable("cap_cci") == spec.Variable("cap_cci", "ci_steps", 2.0, 4.0)
     assert real.variable("vxt") == spec.Variable("vxt", "ci_steps", 0.30, 0.45, unit="V")
     for variable in real.variables:
         assert variable.low < variable.high
