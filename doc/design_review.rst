@@ -369,3 +369,47 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - Restate the rule from the noise bench (.noise of the comparator and the reset network).
      - The noise bench, not built yet
      - open
+   * - W15 the optimiser sizes the schematic, which misses the span that the extracted cell meets
+     - At the committed sizes the schematic cell's staircase ends 59 to 84 mV above V_ref
+       (runs/variable_extremes.md at tt_27C_1v80; trial 0 of the sizing run at tt_0C_1v98),
+       while the extracted cell ends 14.5 mV or more below it
+       (runs/signoff-2026-12-22-row3.md). The wiring on V_ci adds to C_ci, so the schematic's
+       steps are about 10 % smaller.
+     - medium
+     - Layout-aware sizing (the plan's section 3.6): read the node capacitances of the last
+       extraction and add them as fixed capacitors in the next pass. Until then a candidate
+       that the optimiser accepts carries a span margin that the extracted cell does not need,
+       and the committed sizes change only after signoff on the extracted layout.
+     - runs/sizing-2026-12-22.md (trial 0 and the best candidate, both on the schematic)
+     - listed miss
+   * - W16 the layout script does not grow the cell for every row
+     - Found while checking the width estimate against Magic: the comparator row collides for
+       p1_l above 0.96 um, the N row for n1_l above 3.18 um, the charge path for mci_l + mcas_l
+       above 6.27 um (from about mci_l 6.2 um VTOP and TCI short, which DRC alone does not
+       flag); mcas_w 1.6 um, sw1_w 0.8 um and mci_w above 3.03 um reach the TCI line or the
+       p-ring. Each threshold flips DRC at a 0.01 um step.
+     - medium
+     - The variable ranges of the spec file stay inside these limits, and layout.width_estimate
+       gives the width that a clean layout would need. The script itself still places rows at
+       fixed offsets.
+     - tests/test_layout_width.py (11.11 um and 12.49 um against Magic)
+     - listed miss
+   * - W17 ci_steps voids a candidate whose steps are large
+     - In the sizing run 7 of the first 11 trials were rejected because a measure of TCI failed
+       (``t_off out of interval``). The deck always runs 34 steps, so large steps take V_top
+       below the cascode's headroom before the end, where the comparator never trips. The
+       converter would have stopped at DONE.
+     - low
+     - A rejection is correct by the acceptance rule, and Optuna sees it as a pruned trial with
+       a penalty, so TPE learns to keep away. It costs trials, and a candidate with large steps
+       that would work in the slice is never scored.
+     - runs/sizing-2026-12-22.md (trial table)
+     - listed miss
+   * - W18 two processes that open a new SQLite study at once
+     - The second process failed in Optuna's schema set-up (``UNIQUE constraint failed:
+       alembic_version.version_num``), and a process could read another's running trial with
+       half its attributes written.
+     - low
+     - The study is opened up to three times, and only finished trials count for the best.
+     - tests/test_size_command.py::test_two_processes_share_one_study_without_losing_a_trial
+     - covered

@@ -323,3 +323,23 @@ runs in moderate inversion (g_m/I_D 9.8 /V against the hand 30 /V), so it lies 1
 (design review W6). The estimate leaves out SC and SL, whose channel charge also reaches the
 step. The extracted cell measures 0.79 % (runs/signoff-2026-12-22-row3.md), and the split by
 device group on it is in runs/mismatch_breakdown.md.
+
+## 4. Sizing with the optimiser
+`sizer size` searches the design variables of the spec file with Optuna's TPE sampler and
+judges each candidate exactly as the rows are judged: ci_steps at all 21 corners, then ci_sigma
+over 40 mismatch samples at tt_27C_1v80 and 40 at ss_85C_1v62. The rows are the cell's project
+rows and one more of its own, ci_cell_current, which holds the cell's VDDA current under the
+budget sheet's 8 uA. Corners that were worst for earlier candidates run first, in batches as wide
+as the number of jobs, and a candidate that a batch already shows out of a binding row by more
+than half the row's limit is pruned. The Monte Carlo samples are split over several mismatch
+workers by their index, which keeps every draw (`setseed 1000 + k`) the same as on one worker.
+
+The variable ranges are narrower than the first guess. With M_ci 8 um wide or a C_ci of 6 um
+the comparator never trips, and with N2 no wider than N1 it trips at once
+(runs/variable_extremes_wide.md). Lengths are also kept where the layout script still draws a
+clean cell (design review W16). Even inside these ranges many random candidates void ci_steps,
+because large steps carry V_top below the cascode's headroom before the 34th step (W17).
+
+The optimiser works on the schematic, where the committed cell's staircase falls short of V_ref
+(W15). It therefore favours larger steps than the extracted cell needs, and a candidate only
+replaces the committed sizes after `signoff sim` on its extracted layout.
