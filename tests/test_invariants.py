@@ -292,3 +292,42 @@ def test_rejected_trial_reaches_optuna_as_pruned_with_a_penalty(tmp_path):
         assert t.state == optuna.trial.TrialState.PRUNED
         assert t.user_attrs["state"] == REJECTED
         assert list(t.intermediate_values.values()) == [optimise.PENALTY]
+
+
+# the optimiser's workers against a batch run (second simulation)
+
+def test_workers_give_a_candidate_the_figures_of_a_batch_run(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    from sizer import netlists, sim
+
+    p = plan()
+    candidate = dict(p.start, mci_w=0.6, n1_l=2.5, ibias=0.4e-6, vlsbc=0.22)
+    names = ["step_mv", "spread_lsb", "below_ref_mv", "step_ns", "ia_ua"]
+
+    def optimiser():
+        workers = optimise.Workers(SPEC, p, tmp_path / "workers", active=1)
+        try:
+            return workers.run([("ci_steps", TT, None)], candidate)[0]
+        finally:
+            workers.close()
+
+    def batch():
+        # numeric netlist and deck written out by hand: the replicas take M_ci's and N1's sizes
+        sizes = dict(bench.sizes(ROOT, "sa_ci_cell"), mci_w=0.6, n1_l=2.5)
+        text, _ = netlists.render((ROOT / "templates" / "sa_ci_cell.spice").read_text(), sizes)
+        cell = tmp_path / "sa_ci_cell.spice"
+        cell.write_text(text)
+        deck = (ROOT / "benches" / "ci_steps.sp").read_text()
+        for old, new in ((".param rep_ci_w = 0.42", ".param rep_ci_w = 0.6"), (".param rep_n_l = 2", ".param rep_n_l = 2.5"),
+                         (".param ibias = 0.3u", ".param ibias = 0.4u"), (".param vlsbc = 0.205", ".param vlsbc = 0.22")):
+            deck = bench.replace_once(deck, old + "\n", new + "\n")
+        return sim.parse_figures(sim.run(sim.assemble(deck, [cell], *bench.parse_corner(TT)), tmp_path / "batch"), names)
+
+    with ThreadPoolExecutor(2) as pool:
+        ours, theirs = pool.submit(optimiser), pool.submit(batch)
+        ours, theirs = ours.result(), theirs.result()
+    assert not isinstance(ours, str), ours
+    for name in names:
+        assert ours[name] == pytest.approx(theirs[name], rel=1e-6), name
+    # the committed sizes step 21.80 mV here (runs/variable_extremes.md), so the candidate took effect
+    assert abs(theirs["step_mv"][0] / 21.80 - 1) > 0.05
