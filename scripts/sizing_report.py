@@ -137,7 +137,8 @@ def main() -> int:
          f"{sum(r['polished'] for r in runs)} | {cpu / 60:.1f} min | {wall / 60:.1f} min | "
          f"{len(trials) / (cpu / 3600):.1f} | {full / (cpu / 3600):.1f} |", "",
          "CPU counts the sizer and its ngspice children, as each `sizer size` process recorded it in the study "
-         f"({len(runs)} process runs, {', '.join(str(r['jobs']) + ' jobs' for r in runs)}).", "",
+         f"({len(runs)} process runs, {', '.join(str(r['jobs']) + ' jobs' for r in runs)}; commits at their "
+         f"start: {', '.join(r.get('commit', 'not recorded') for r in runs)}).", "",
          *trial_table(plan, trials), "",
          "## Best candidate against the committed sizes", "",
          f"Both were run again here on the schematic (parametric netlists), at every corner and over both "

@@ -131,6 +131,8 @@ def run_size_command(args) -> int:
         polish = spec.optimise["polish_evaluations"] if args.polish < 0 else args.polish
         seed = spec.optimise["seed"]
         started, cpu = time.monotonic(), optimise.cpu_seconds()
+        # the commit when the run starts: later commits do not change what it ran
+        commit = optimise.commit_of(root)
         print(f"sizer size: study {study} in {storage}, cell {args.cell}, {len(plan.variables)} variables, "
               f"{len(plan.rows)} rows, seed {seed} + worker {args.worker}")
         workers = optimise.Workers(spec, plan, root / "build" / "runs" / f"size_{study}_{args.worker}",
@@ -142,7 +144,7 @@ def run_size_command(args) -> int:
         spent = optimise.cpu_seconds() - cpu
         optimise.record_run(storage, study, args.worker, {
             "trials": args.trials, "polished": outcome.polished, "cpu_s": spent, "loads": loads,
-            "wall_s": time.monotonic() - started, "jobs": workers_active})
+            "wall_s": time.monotonic() - started, "jobs": workers_active, "commit": commit})
         print(f"trials in the study: {outcome.trials} ({', '.join(f'{n} {s}' for s, n in sorted(outcome.states.items()))}); "
               f"polished {outcome.polished}; model loads {loads}; "
               f"CPU {spent / 60:.1f} min, wall {(time.monotonic() - started) / 60:.1f} min")
@@ -150,7 +152,7 @@ def run_size_command(args) -> int:
             print("sizer size: no accepted candidate yet", file=sys.stderr)
             return 1
         path = optimise.write_sizes(root / "build" / "sizing" / f"{study}.sizes.toml", root, plan, outcome,
-                                    study, storage, seed + args.worker)
+                                    study, storage, seed + args.worker, commit)
         print(f"best: trial {outcome.best_trial}; wrote {path}")
     except (specfile.SpecError, sim.SimError, ngspice.WorkerError, netlists.NetlistError,
             optimise.OptimiseError, ValueError) as e:
