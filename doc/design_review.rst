@@ -369,18 +369,19 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - Restate the rule from the noise bench (.noise of the comparator and the reset network).
      - The noise bench, not built yet
      - open
-   * - W15 the optimiser sizes the schematic, which misses the span that the extracted cell meets
-     - At the committed sizes the schematic cell's staircase ends 59 to 84 mV above V_ref
-       (runs/variable_extremes.md at tt_27C_1v80; trial 0 of the sizing run at tt_0C_1v98),
-       while the extracted cell ends 14.5 mV or more below it
-       (runs/signoff-2026-12-22-row3.md). The wiring on V_ci adds to C_ci, so the schematic's
-       steps are about 10 % smaller.
-     - medium
+   * - W15 the optimiser sizes the schematic, which the extracted cell does not follow
+     - At the committed sizes the schematic cell's staircase ends 32 to 84 mV above V_ref
+       (runs/sizing-2026-12-22.md), while the extracted cell ends 14.5 mV or more below it
+       (runs/signoff-2026-12-22-row3.md). The other way round, the run's best candidate met
+       every row on the schematic and voided 12 of 21 corners on its extracted layout. At
+       tt_27C_1v80 its step grew by about 14 %, and the time to trip went from 25.3 ns (reset
+       and charge, schematic) to 34.4 ns (charge alone, extracted)
+       (runs/sizing-2026-12-22-extracted.md).
+     - high
      - Layout-aware sizing (the plan's section 3.6): read the node capacitances of the last
-       extraction and add them as fixed capacitors in the next pass. Until then a candidate
-       that the optimiser accepts carries a span margin that the extracted cell does not need,
-       and the committed sizes change only after signoff on the extracted layout.
-     - runs/sizing-2026-12-22.md (trial 0 and the best candidate, both on the schematic)
+       extraction and add them as fixed capacitors in the next pass. Until then the committed
+       sizes change only after signoff on the extracted layout, and they have not changed.
+     - runs/sizing-2026-12-22.md and runs/sizing-2026-12-22-extracted.md
      - listed miss
    * - W16 the layout script does not grow the cell for every row
      - Found while checking the width estimate against Magic: the comparator row collides for
@@ -394,11 +395,11 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        fixed offsets.
      - tests/test_layout_width.py (11.11 um and 12.49 um against Magic)
      - listed miss
-   * - W17 ci_steps voids a candidate whose steps are large
-     - In the sizing run 7 of the first 11 trials were rejected because a measure of TCI failed
+   * - W17 ci_steps voids many candidates
+     - In the sizing run 9 of 36 candidates were rejected because a measure of TCI failed
        (``t_off out of interval``). The deck always runs 34 steps, so large steps take V_top
-       below the cascode's headroom before the end, where the comparator never trips. The
-       converter would have stopped at DONE.
+       below the cascode's headroom before the end, where the comparator never trips, and a
+       slow charge is cut by CLK_CI. The converter would have stopped at DONE in the first case.
      - low
      - A rejection is correct by the acceptance rule, and Optuna sees it as a pruned trial with
        a penalty, so TPE learns to keep away. It costs trials, and a candidate with large steps
@@ -413,3 +414,24 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - The study is opened up to three times, and only finished trials count for the best.
      - tests/test_size_command.py::test_two_processes_share_one_study_without_losing_a_trial
      - covered
+   * - W19 no row holds the charge time inside the CI phase
+     - ci_step_time bounds the reset plus the charge by 50 ns, but a charge longer than the
+       35 ns CI phase only voids the run. The sizing run's best candidate charged in up to
+       30.5 ns on the schematic, 0.39 of margin by that row, and outlasted 35 ns on its
+       extracted layout (runs/sizing-2026-12-22-extracted.md).
+     - medium
+     - A project row on the longest charge time against the CI phase, with room for the
+       extraction and the +4.5 sigma tail of design review R16. None is written yet: it would be
+       binding and unmet for nothing today, but the lock holds no pending row for it.
+     - None yet
+     - listed miss
+   * - W20 a sizing candidate is neither on the grid nor held to the trim
+     - The optimiser proposes sizes such as mci_w 0.437265 um, which the layout needs on the
+       0.005 um grid (the extracted check rounded them to 0.01 um). No row bounds the step
+       from above, so the best candidate steps 26.5 mV on the schematic and 30.3 mV extracted
+       against the plan's 25 mV. The extracted step lies beyond the trim's reach of about 7 %.
+     - medium
+     - Snap the size variables to the grid in the optimiser, and give the step at the trim's
+       start code a two-sided row from the trim plan.
+     - None yet
+     - listed miss

@@ -343,3 +343,26 @@ because large steps carry V_top below the cascode's headroom before the 34th ste
 The optimiser works on the schematic, where the committed cell's staircase falls short of V_ref
 (W15). It therefore favours larger steps than the extracted cell needs, and a candidate only
 replaces the committed sizes after `signoff sim` on its extracted layout.
+
+The first recorded run (runs/sizing-2026-12-22.md, 30 trials and 6 polish points with 6 jobs,
+started at commit b3e0ce1) took 471 CPU-minutes over 89 minutes, or 4.6 candidates per CPU-hour
+and 2.5 per CPU-hour for the 20 that ran every corner and sample. The committed sizes were
+pruned at once on the span. Of the 36 candidates, 16 were accepted, 4 missed a row within the
+tolerance, 7 were pruned and 9 voided ci_steps. The polish raised the best least margin from
++0.311 (trial 14) to +0.350 (trial 35), with ci_step_spread at fs_85C_1v98 as the limit:
+
+| row | committed (schematic) | trial 35 (schematic) |
+|---|---|---|
+| ci_step_spread | 0.125 LSB | 0.195 LSB |
+| ci_step_span | -83.9 mV (short of V_ref) | +69.5 mV |
+| ci_step_time | 20.5 ns | 30.5 ns |
+| ci_step_sigma | 0.585 % | 0.591 % |
+| ci_step_sigma_slow | 0.559 % | 0.578 % |
+| ci_cell_current | 7.02 uA | 5.04 uA |
+
+Trial 35 does not survive extraction (runs/sizing-2026-12-22-extracted.md). Its layout passes
+DRC and LVS, but at 12 of 21 corners and in every sample at ss_85C_1v62 the charge outlasts the
+35 ns CI phase, so the runs are void. The candidate bought its current margin with a smaller
+I_ci and a larger C_ci, and the schematic does not show how much slower the wired V_ci node is.
+Two changes should come before the next run: a row that holds the charge time inside the CI
+phase with a margin (W19), and the layout-aware pass of the extracted node capacitances (W15).
