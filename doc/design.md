@@ -345,7 +345,8 @@ The optimiser works on the schematic, where the committed cell's staircase falls
 replaces the committed sizes after `signoff sim` on its extracted layout.
 
 The first recorded run (runs/sizing-2026-12-22.md, 30 trials and 6 polish points with 6 jobs,
-started at commit b3e0ce1) took 471 CPU-minutes over 89 minutes, or 4.6 candidates per CPU-hour
+started at commit b3e0ce1, whose sources and decks equal those of 59352f5, the commit that its
+sizes file names) took 471 CPU-minutes over 89 minutes, or 4.6 candidates per CPU-hour
 and 2.5 per CPU-hour for the 20 that ran every corner and sample. The committed sizes were
 pruned at once on the span. Of the 36 candidates, 16 were accepted, 4 missed a row within the
 tolerance, 7 were pruned and 9 voided ci_steps. The polish raised the best least margin from
