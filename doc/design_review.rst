@@ -414,17 +414,18 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - The study is opened up to three times, and only finished trials count for the best.
      - tests/test_size_command.py::test_two_processes_share_one_study_without_losing_a_trial
      - covered
-   * - W19 no row holds the charge time inside the CI phase
+   * - W19 no row held the charge time inside the CI phase
      - ci_step_time bounds the reset plus the charge by 50 ns, but a charge longer than the
-       35 ns CI phase only voids the run. The sizing run's best candidate charged in up to
-       30.5 ns on the schematic, 0.39 of margin by that row, and outlasted 35 ns on its
-       extracted layout (runs/sizing-2026-12-22-extracted.md).
+       35 ns CI phase only voided the run. The sizing run's best candidate took up to 30.5 ns
+       for both on the schematic, 0.39 of margin by that row, and its charge outlasted 35 ns
+       on its extracted layout (runs/sizing-2026-12-22-extracted.md).
      - medium
-     - A project row on the longest charge time against the CI phase, with room for the
-       extraction and the +4.5 sigma tail of design review R16. None is written yet: it would be
-       binding and unmet for nothing today, but the lock holds no pending row for it.
-     - None yet
-     - listed miss
+     - The project row ci_charge_time holds the charge of every step under 30 ns at every
+       corner, so 5 ns of the phase stay free for the mismatch tail (R16). The extracted
+       committed cell charges in 24.9 ns at worst (ss_85C_1v62). On the schematic the row
+       does not foresee the extraction's slower charge, which W15 covers.
+     - Row ci_charge_time
+     - partly
    * - W20 a sizing candidate is neither on the grid nor held to the trim
      - The optimiser proposes sizes such as mci_w 0.437265 um, which the layout needs on the
        0.005 um grid (the extracted check rounded them to 0.01 um). No row bounds the step

@@ -14,7 +14,7 @@ CORNERS = [c.name for c in SPEC.corners]
 TT = CORNERS[0]
 
 # figures of a candidate that meets every row of sa_ci_cell everywhere
-GOOD = {"spread_lsb": [0.15], "below_ref_mv": [12.0], "step_ns": [30.0], "ia_ua": [6.0]}
+GOOD = {"spread_lsb": [0.15], "below_ref_mv": [12.0], "step_ns": [30.0], "tcharge_ns": [25.0], "ia_ua": [6.0]}
 STEPS = [25.0 + 0.1 * (-1) ** k for k in range(40)]   # sigma/mean 0.4 %
 
 
@@ -54,7 +54,7 @@ def judge(stub, order=(), report=None):
 def test_plan_holds_every_row_of_the_cell_at_its_corners():
     p = plan()
     names = [row.name for row in p.rows]
-    assert names == ["ci_step_spread", "ci_step_span", "ci_step_time", "ci_step_sigma", "ci_step_sigma_slow",
+    assert names == ["ci_step_spread", "ci_step_span", "ci_step_time", "ci_charge_time", "ci_step_sigma", "ci_step_sigma_slow",
                      "ci_step_sigma_cell_share", "ci_cell_current"]
     assert p.corners["ci_step_spread"] == tuple(CORNERS)
     assert p.corners["ci_cell_current"] == tuple(CORNERS)

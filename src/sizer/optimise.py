@@ -1,9 +1,4 @@
-"""Sizing of a cell by Optuna's TPE over every corner and the Monte Carlo set, then a SciPy
-Powell polish of the best point. A candidate is accepted only when it has a figure for every
-(row, corner) and every sample, and meets every binding row. Corners run worst first in
-batches, and a candidate already out of a binding row by more than the prune tolerance is
-pruned.
-"""
+"""Sizing of a cell by Optuna's TPE over every corner and the Monte Carlo set, with a SciPy polish."""
 from __future__ import annotations
 
 import math
@@ -84,7 +79,7 @@ def make_plan(spec: Spec, cell: str, sizes: dict[str, float], deck_params: dict[
     if not rows:
         raise OptimiseError(f"cell {cell}: no row names it")
     for row in rows:
-        if row.bench not in spec.benches and row is not extra:
+        if row.bench not in spec.benches:
             raise OptimiseError(f"row {row.name}: bench {row.bench} is not in the sign-off configuration")
         if row.bench not in deck_params:
             raise OptimiseError(f"row {row.name}: no deck benches/{row.bench}.sp")

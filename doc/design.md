@@ -365,5 +365,7 @@ Trial 35 does not survive extraction (runs/sizing-2026-12-22-extracted.md). Its 
 DRC and LVS, but at 12 of 21 corners and in every sample at ss_85C_1v62 the charge outlasts the
 35 ns CI phase, so the runs are void. The candidate bought its current margin with a smaller
 I_ci and a larger C_ci, and the schematic does not show how much slower the wired V_ci node is.
-Two changes should come before the next run: a row that holds the charge time inside the CI
-phase with a margin (W19), and the layout-aware pass of the extracted node capacitances (W15).
+The row ci_charge_time now holds the charge under 30 ns at every corner (W19). The extracted
+committed cell charges in 24.9 ns at worst, at ss_85C_1v62. The layout-aware pass of the extracted
+node capacitances (W15) should come before the next run, because on the schematic trial 35 would
+have met that row too (28.5 ns at ss_85C_1v62, by `sizer bench ci_steps` with its values).
