@@ -422,7 +422,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - medium
      - The project row ci_charge_time holds the charge of every step under 30 ns at every
        corner, so 5 ns of the phase stay free for the mismatch tail (R16). The extracted
-       committed cell charges in 24.9 ns at worst (ss_85C_1v62). On the schematic the row
+       committed cell charges in 24.87 ns at worst (signoff run of CI at 8426125). On the schematic the row
        does not foresee the extraction's slower charge, which W15 covers.
      - Row ci_charge_time
      - partly

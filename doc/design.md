@@ -366,6 +366,6 @@ DRC and LVS, but at 12 of 21 corners and in every sample at ss_85C_1v62 the char
 35 ns CI phase, so the runs are void. The candidate bought its current margin with a smaller
 I_ci and a larger C_ci, and the schematic does not show how much slower the wired V_ci node is.
 The row ci_charge_time now holds the charge under 30 ns at every corner (W19). The extracted
-committed cell charges in 24.9 ns at worst, at ss_85C_1v62. The layout-aware pass of the extracted
+committed cell charges in 24.87 ns at worst (signoff run of CI at 8426125). The layout-aware pass of the extracted
 node capacitances (W15) should come before the next run, because on the schematic trial 35 would
 have met that row too (28.5 ns at ss_85C_1v62, by `sizer bench ci_steps` with its values).
