@@ -22,6 +22,12 @@ VSS VSS 0 0
 VL VLSBC 0 {vlsbc}
 VXT VXT 0 {vxt}
 
+* the column: C_T, C_ci and the cell. They come ahead of the bias generator, so that each
+* mismatch sample draws the same column devices whatever the bank holds
+XCT VTOP VSS sky130_fd_pr__cap_mim_m3_1 w={cap_ct} l={cap_ct}
+XCCI VCI VSS sky130_fd_pr__cap_mim_m3_1 w={cap_cci} l={cap_cci}
+XDUT VDDA VDDD VSS VTOP VCI TCI VCAS VBIAS VLSBC VBN CLK_CI sa_ci_cell
+
 * bias generator: one per chip, on its own supply so that VDDA and VDDD carry the cell alone.
 * One replica a line: without mismatch it gives the same bias as the banks of benches/ci_sigma.sp.
 VSB VSUPB 0 {vdd}
@@ -44,11 +50,6 @@ VIN VIN 0 {vref + 0.8}
 VSMP SMP 0 PWL(0 1 199.5n 1 199.6n 0)
 SSH VIN VTOP SMP 0 swsh
 .model swsh sw vt=0.5 vh=0.1 ron=100 roff=1e12
-
-* C_T and C_ci
-XCT VTOP VSS sky130_fd_pr__cap_mim_m3_1 w={cap_ct} l={cap_ct}
-XCCI VCI VSS sky130_fd_pr__cap_mim_m3_1 w={cap_cci} l={cap_cci}
-XDUT VDDA VDDD VSS VTOP VCI TCI VCAS VBIAS VLSBC VBN CLK_CI sa_ci_cell
 
 * The default charge tolerance (10 fC) is 25 mV on C_T: it, not the time step, set the error
 * of a step. At 1e-17 C the step is within 3 uV of a run at 0.002 ns (runs/transient_tolerance.md).
