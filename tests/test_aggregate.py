@@ -19,6 +19,7 @@ class Row:
     corners: list[str] | None = None
     cell: str | None = None
     source: str = "tests/test_aggregate.py"
+    scale: float | None = None
 
 
 STEP_TIME = Row("step_time", "step_timing.step_ns", max=50, unit="ns")
@@ -140,8 +141,8 @@ def test_margins_by_hand():
 
 
 def test_zero_limit_and_zero_window():
-    offset = Row("offset", "autozero.offset_mv", max=0)
-    assert worst(offset, {"tt_27C_1v80": [-0.25]}, ["tt_27C_1v80"]).margin == pytest.approx(0.25)
+    offset = Row("offset", "autozero.offset_mv", max=0, scale=2.0)
+    assert worst(offset, {"tt_27C_1v80": [-0.25]}, ["tt_27C_1v80"]).margin == pytest.approx(0.125)
     exact = worst(COARSE_TOP, {"tt_27C_1v80": [32]}, ["tt_27C_1v80"])
     assert (exact.margin, exact.met) == (0.0, True)
     short = worst(COARSE_TOP, {"tt_27C_1v80": [31]}, ["tt_27C_1v80"])
@@ -220,3 +221,37 @@ def test_worst_all_fails_on_gaps(figures, corners, words):
 def test_row_given_twice_fails():
     with pytest.raises(AggregateError, match="step_time is given twice"):
         worst_all([STEP_TIME, STEP_TIME], {"step_time": GOOD}, {"step_time": PAIR})
+
+
+# a zero limit is scored by its scale (design review R19)
+
+SPAN = Row("ci_step_span", "ci_steps.below_ref_mv", min=0, unit="mV", scale=25.0)
+SPREAD = Row("ci_step_spread", "ci_steps.spread_lsb", max=0.30, unit="LSB")
+
+
+def test_zero_limit_without_a_scale_fails():
+    with pytest.raises(AggregateError, match="limit of 0 needs a scale"):
+        worst(Row("ci_step_span", "ci_steps.below_ref_mv", min=0), {FIRST: [1.0]}, [FIRST])
+
+
+@pytest.mark.parametrize("scale", [0.0, -25.0, math.nan])
+def test_a_scale_that_is_no_size_fails(scale):
+    with pytest.raises(AggregateError, match="scale"):
+        worst(Row("ci_step_span", "ci_steps.below_ref_mv", min=0, scale=scale), {FIRST: [1.0]}, [FIRST])
+
+
+def test_zero_limit_just_past_and_just_inside():
+    assert worst(SPAN, {FIRST: [-0.01]}, [FIRST]).met is False
+    assert worst(SPAN, {FIRST: [0.01]}, [FIRST]).margin == pytest.approx(0.01 / 25.0)
+
+
+@pytest.mark.parametrize("order", [(SPAN, SPREAD), (SPREAD, SPAN)])
+def test_a_small_span_miss_weighs_less_than_a_large_spread_miss(order):
+    # a span 0.6 mV short of V_ref is 2.4 % of a step; a spread 47 % over its limit is 0.47
+    figures = {"ci_step_span": {FIRST: [-0.6]}, "ci_step_spread": {FIRST: [0.441]}}
+    results = worst_all(list(order), figures, {r.name: [FIRST] for r in order})
+    assert shortfall(results["ci_step_span"]) == pytest.approx(0.024)
+    assert shortfall(results["ci_step_spread"]) == pytest.approx(0.47)
+    heaviest = max(results.values(), key=shortfall)
+    assert heaviest.name == "ci_step_spread", f"{heaviest.name} is not the worst miss"
+    assert min(results.values(), key=lambda w: w.margin).name == "ci_step_spread"

@@ -14,7 +14,8 @@ CORNERS = [c.name for c in SPEC.corners]
 TT = CORNERS[0]
 
 # figures of a candidate that meets every row of sa_ci_cell everywhere
-GOOD = {"spread_lsb": [0.15], "below_ref_mv": [12.0], "step_ns": [30.0], "tcharge_ns": [25.0], "ia_ua": [6.0]}
+GOOD = {"spread_lsb": [0.15], "below_ref_mv": [12.0], "step_mv": [25.0], "step_ns": [30.0], "tcharge_ns": [25.0],
+        "ia_ua": [6.0]}
 STEPS = [25.0 + 0.1 * (-1) ** k for k in range(40)]   # sigma/mean 0.4 %
 
 
@@ -54,7 +55,8 @@ def judge(stub, order=(), report=None):
 def test_plan_holds_every_row_of_the_cell_at_its_corners():
     p = plan()
     names = [row.name for row in p.rows]
-    assert names == ["ci_step_spread", "ci_step_span", "ci_step_time", "ci_charge_time", "ci_step_sigma", "ci_step_sigma_slow",
+    assert names == ["ci_step_spread", "ci_step_span", "ci_step_trim", "ci_step_time", "ci_charge_time", "ci_step_sigma",
+                     "ci_step_sigma_slow",
                      "ci_step_sigma_cell_share", "ci_cell_current"]
     assert p.corners["ci_step_spread"] == tuple(CORNERS)
     assert p.corners["ci_cell_current"] == tuple(CORNERS)
@@ -331,3 +333,39 @@ def test_workers_give_a_candidate_the_figures_of_a_batch_run(tmp_path):
         assert ours[name] == pytest.approx(theirs[name], rel=1e-6), name
     # the committed sizes step 21.80 mV here (runs/variable_extremes.md), so the candidate took effect
     assert abs(theirs["step_mv"][0] / 21.80 - 1) > 0.05
+
+
+# candidates on the layout grid (design review W20)
+
+def test_snap_puts_sizes_on_the_grid_and_leaves_levels_alone():
+    p = plan()
+    got = p.snap(dict(p.start, mci_w=0.437265, mcas_w=0.4375, caz_w=7.3981, vlsbc=0.23571, ibias=2.327e-7))
+    assert (got["mci_w"], got["mcas_w"], got["caz_w"]) == (0.435, 0.44, 7.4)
+    assert (got["vlsbc"], got["ibias"]) == (0.23571, 2.327e-7)
+
+
+@pytest.mark.parametrize("value, expected", [(0.4201, 0.42), (0.4174, 0.42), (1.0024, 1.0), (1.0026, 1.0)])
+def test_snap_keeps_a_size_inside_its_range_at_both_ends(value, expected):
+    assert plan().snap({"mci_w": value})["mci_w"] == expected
+
+
+def test_every_candidate_run_is_on_the_grid(tmp_path):
+    class Recording(Smooth):
+        seen = []
+
+        def run(self, jobs, candidate):
+            self.seen.append(dict(candidate))
+            return super().run(jobs, candidate)
+
+    stub = Recording()
+    outcome, study = _run(tmp_path, "grid", trials=4, polish=4, stub=stub)
+    sizes = [v.name for v in plan().variables if v.unit == "um"]
+    assert stub.seen and sizes
+    for candidate in stub.seen + [outcome.best]:
+        for name in sizes:
+            steps = candidate[name] / optimise.GRID_UM
+            assert abs(steps - round(steps)) < 1e-6, f"{name} = {candidate[name]} is off the grid"
+    # the polish never runs one grid point twice, nor its start again
+    polished = [tuple(sorted(t.params.items())) for t in study.trials if t.user_attrs["source"] == "polish"]
+    start = tuple(sorted(plan().snap(study.trials[outcome.best_trial].params).items()))
+    assert len(polished) == len(set(polished)) and start not in polished

@@ -447,6 +447,15 @@ FAILURES = [
     ("section_zero", [(OWN, "span_v = 0.8", "span_v = 0")], OWN, ["span_v"], "span_v = 0"),
     ("section_bool", [(OWN, "charge_ns = 25", "charge_ns = true")], OWN, ["charge_ns"], "charge_ns = true"),
     ("trim_code_too_wide", [(OWN, "start_code = 8", "start_code = 16")], OWN, ["start_code", "4 bits"], "start_code = 16"),
+
+    # scales of rows (design review R19)
+    ("zero_limit_no_scale", [(PROJECT, "max = 0.01\nunit", "max = 0\nunit")], OWN, ["ci_step_sigma", "limit of 0", "[row_scale]"], None),
+    ("scale_of_no_row", [(OWN, "[templates]", "[row_scale]\nci_step_span = 25.0\n\n[templates]")],
+     OWN, ["[row_scale]", "'ci_step_span'", "no row"], "ci_step_span = 25.0"),
+    ("scale_zero", [(OWN, "[templates]", "[row_scale]\nstep_time = 0\n\n[templates]")],
+     OWN, ["scale of step_time", "above 0"], "step_time = 0"),
+    ("scale_text", [(OWN, "[templates]", '[row_scale]\nstep_time = "1 ns"\n\n[templates]')],
+     OWN, ["step_time", "number"], "step_time ="),
 ]
 
 
@@ -520,3 +529,15 @@ def test_kept_values(tmp_path):
     assert (slow.res, slow.cap, slow.params) == ("high", "low", (("vddio", 3.0),))
     assert loaded.row("step_time").at == (("vdd", (1.62, 1.98)), ("cload", ("1p",)))
     assert loaded.corners_of("ci_step_sigma") == (loaded.corner("tt_27C_1v80"),)
+
+
+def test_row_scale_reaches_its_row(tmp_path):
+    own = _write(tmp_path, [(PROJECT, "max = 0.01\nunit", "max = 0\nunit"),
+                            (OWN, "[templates]", "[row_scale]\nci_step_sigma = 0.004\n\n[templates]")])
+    loaded = spec.load(own)
+    assert loaded.row("ci_step_sigma").scale == 0.004
+    assert loaded.row("step_time").scale is None
+
+
+def test_committed_span_row_is_scored_in_steps(real):
+    assert real.row("ci_step_span").scale == 25.0

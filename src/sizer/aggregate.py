@@ -35,9 +35,17 @@ def _finite(value) -> bool:
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def _scale(limit: float) -> float:
-    # A limit of 0 has no size to divide by, so its margin is taken in the row's own unit.
-    return abs(limit) or 1.0
+def _scale(row, limit: float) -> float:
+    """What a margin is divided by: the row's own scale where the spec file gives one, else the
+    limit. A limit of 0 has no size, so such a row must have a scale (design review R19)."""
+    scale = getattr(row, "scale", None)
+    if scale is not None:
+        if not _finite(scale) or scale <= 0:
+            raise AggregateError(f"row {row.name}: scale {scale!r} is not a positive number")
+        return float(scale)
+    if limit == 0:
+        raise AggregateError(f"row {row.name}: a limit of 0 needs a scale in the spec file")
+    return abs(limit)
 
 
 def _limits(row) -> tuple[float | None, float | None]:
@@ -95,14 +103,14 @@ def worst(row, figures, corners) -> Worst:
 
     # normalised margin
     if low is None:
-        side, margin = "max", (high - greatest) / _scale(high)
+        side, margin = "max", (high - greatest) / _scale(row, high)
         least = least_corner = None
     elif high is None:
-        side, margin = "min", (least - low) / _scale(low)
+        side, margin = "min", (least - low) / _scale(row, low)
         greatest = greatest_corner = None
     else:
         # A window of zero width (min = max) is normalised as a one-sided limit would be.
-        half = (high - low) / 2 or _scale(high)
+        half = (high - low) / 2 or _scale(row, high)
         above = (high - greatest) / half
         below = (least - low) / half
         side, margin = ("max", above) if above <= below else ("min", below)

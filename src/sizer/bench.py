@@ -135,13 +135,16 @@ def cell_netlists(root: Path, cells: list[str], kind: str) -> list[Path]:
 
 def run_corners(root: Path, name: str, points: list, cells: list[str], kind: str = "schematic",
                 active: int | None = None, run: str | None = None, samples: int = 0,
-                mismatch_point=None, candidate: dict[str, float] | None = None) -> tuple[dict, list, int]:
+                mismatch_point=None, candidate: dict[str, float] | None = None,
+                extraction: Path | None = None) -> tuple[dict, list, int]:
     """Figures of bench `name` at every point, from one worker (one model load) a corner, and
     `samples` mismatch samples from one more worker at mismatch_point. Returns the figures by
     corner, the samples and the number of model loads.
 
     On the schematic the cells come as parametric netlists, so a candidate may set any size of
-    the sizes file and any .param of the deck. Extracted netlists have fixed sizes."""
+    the sizes file and any .param of the deck. "annotated" is the parametric netlist with the
+    wiring and diffusion of an extraction (by default signoff's last). Extracted netlists have
+    fixed sizes."""
     from . import ngspice
 
     root = Path(root)
@@ -158,6 +161,17 @@ def run_corners(root: Path, name: str, points: list, cells: list[str], kind: str
         nets = netlists.write_parametric(root, cells, folder / "netlists")
         for cell in cells:
             defaults.update(sizes(root, cell))
+    elif kind == "annotated":
+        from . import annotate
+
+        if len(cells) != 1:
+            raise sim.SimError(f"annotated netlists are written for one cell, not {', '.join(cells)}")
+        source = extraction or annotate.default_extraction(root, cells[0])
+        try:
+            nets = [annotate.write(root, cells[0], source, folder / "netlists")[0]]
+        except annotate.AnnotateError as e:
+            raise sim.SimError(str(e)) from e
+        defaults.update(sizes(root, cells[0]))
     else:
         nets = cell_netlists(root, cells, kind)
     with ngspice.CornerPool(points, deck, nets, folder, defaults, active,
@@ -230,3 +244,62 @@ def corner_table(name: str, figures: dict[str, dict[str, list[float]]], shown: l
         lines.append(f"| {f} | max {max(by_corner[high]):.5g} | {high} | no corner row |")
         lines.append(f"| {f} | min {min(by_corner[low]):.5g} | {low} | no corner row |")
     return lines
+
+
+# ci_sigma for the optimiser: each bias bank as one frozen device
+FROZEN_BANKS = [
+    ("XRN VBNR VBNR VSS VSS bank100 w={rep_n_w} l={rep_n_l}", "IBN VSUPB VBNR {100 * ibn}"),
+    ("XRB VBIASR VBIASR VLSBC VSS bank100 w={rep_ci_w} l={rep_ci_l}", "IBB VSUPB VBIASR {100 * ibias}"),
+    ("XRC VCASR VCASR VXT VSS bank100 w={rep_cas_w} l={rep_cas_l}", "ICB VSUPB VCASR {100 * ibias}"),
+]
+BANK_CELLS = ("bank10", "bank100")
+COLUMN = ("XCT", "XCCI", "XDUT")
+
+
+def frozen_banks(text: str, where: str = "benches/ci_sigma.sp") -> str:
+    """The ci_sigma deck with each bank of 100 replicas replaced by one replica at mult=1e12,
+    fed with one replica's current. For the optimiser only, never for a signed-off deck.
+
+    The kit's models divide the mismatch term by sqrt(l w mult) but do not pass mult on, so the
+    replica keeps its size and current and the bias lines lose their own mismatch. The frozen
+    device still draws, so the column must come ahead of the banks to keep its draws."""
+    column: dict[str, list[int]] = {name: [] for name in COLUMN}
+    banks, subcircuit = [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            subcircuit = words[1] if len(words) > 1 else ""
+            continue
+        if words[0] == ".ends":
+            subcircuit = None
+            continue
+        replica = subcircuit in BANK_CELLS or (subcircuit is None and any(w in BANK_CELLS for w in words))
+        if replica and any(w.startswith("mult=") for w in words):
+            raise sim.SimError(f"{where}:{number}: {line.split()[0]} already carries a mult")
+        if subcircuit is None and words[0].upper() in column:
+            column[words[0].upper()].append(number)
+        elif replica and subcircuit is None:
+            banks.append(number)
+
+    if not banks:
+        raise sim.SimError(f"{where}: no bias bank instance")
+    for name, numbers in column.items():
+        if len(numbers) != 1:
+            raise sim.SimError(f"{where}: expected one {name} line, found {len(numbers)}")
+        # a column device drawn after a bank would take other numbers with the bank gone
+        if numbers[0] > banks[0]:
+            raise sim.SimError(f"{where}:{numbers[0]}: {name} comes after the bias bank on line {banks[0]}, "
+                               "so its mismatch draws would change with the frozen form")
+
+    for instance, source in FROZEN_BANKS:
+        frozen = instance.replace(" bank100 ", " sky130_fd_pr__nfet_01v8 ") + " mult=1e12"
+        text = replace_once(text, instance, frozen, where)
+        text = replace_once(text, source, source.replace("{100 * ", "{"), where)
+
+    if len(banks) != len(FROZEN_BANKS):
+        raise sim.SimError(f"{where}: {len(banks)} bias bank instances, the frozen form replaces {len(FROZEN_BANKS)}")
+    if re.search(r"\{\s*100\s*\*", text):
+        raise sim.SimError(f"{where}: a bank current '{{100 * ...}}' is left after freezing")
+    return text

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, budget, netlists, ngspice, sim, spec as specfile
+from . import annotate, bench, budget, netlists, ngspice, passes, sim, spec as specfile
 
 # Cells whose templates exist; the others of architecture 1.2 are not drawn yet.
 BUILT_CELLS = ["sa_ci_cell"]
@@ -24,7 +24,10 @@ def main(argv: list[str] | None = None) -> int:
     r = sub.add_parser("bench", help="run a bench deck at every corner through the corner workers")
     r.add_argument("name", help="a deck of benches/, without .sp")
     r.add_argument("--corners", default="all", help="comma-separated corner names (default: all 21)")
-    r.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic")
+    r.add_argument("--netlist", choices=["schematic", "annotated", "extracted"], default="schematic",
+                   help="annotated: the schematic with the wiring and diffusion of an extraction")
+    r.add_argument("--extraction", default="",
+                   help="extracted netlist to annotate from (default: signoff's last, under build/signoff/)")
     r.add_argument("--figures", default="", help="comma-separated figures to show besides the rows' own")
     r.add_argument("--jobs", type=int, default=0, help="workers simulating at once (default: nproc)")
     r.add_argument("--samples", type=int, default=0,
@@ -42,6 +45,15 @@ def main(argv: list[str] | None = None) -> int:
     z.add_argument("--polish", type=int, default=-1, help="polish candidates (default: the spec file's)")
     z.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: nproc)")
     z.add_argument("--mismatch-workers", type=int, default=0, help="mismatch workers a sampled corner (default: --jobs)")
+    z.add_argument("--extraction", default="",
+                   help="extracted netlist whose wiring and diffusion annotate the schematic "
+                        "(default: signoff's last, under build/signoff/)")
+    z.add_argument("--no-annotation", action="store_true", help="size the bare schematic")
+    z.add_argument("--passes", type=int, default=0,
+                   help="layout-aware passes: size, lay out, extract, annotate again, until the figures "
+                        "settle or N passes (default: one sizing, no layout)")
+    z.add_argument("--banks", action="store_true",
+                   help="run the bias banks of the sampled decks as signoff does, not frozen")
     z.add_argument("--spec", default="spec/column_adc.toml")
     args = ap.parse_args(argv)
     if args.cmd == "bench":
@@ -85,13 +97,15 @@ def run_bench_command(args) -> int:
                 candidate[key.strip()] = float(value)
             except ValueError:
                 raise sim.SimError(f"--set {item}: not NAME=NUMBER") from None
-        if candidate and args.netlist != "schematic":
-            raise sim.SimError("--set needs the schematic: extracted netlists have fixed sizes")
+        if candidate and args.netlist == "extracted":
+            raise sim.SimError("--set needs the schematic or the annotated schematic: extracted netlists have fixed sizes")
+        if args.extraction and args.netlist != "annotated":
+            raise sim.SimError("--extraction goes with --netlist annotated")
         typical = next(c for c in spec.corners if c.process == "tt")
         figures, drawn, loads = bench.run_corners(
             spec.root, args.name, points, BUILT_CELLS, args.netlist, args.jobs or None, samples=args.samples,
             mismatch_point=ngspice.Point(typical.name, typical.process, typical.temp, typical.vdd),
-            candidate=candidate)
+            candidate=candidate, extraction=Path(args.extraction) if args.extraction else None)
         print(f"bench {args.name}, {args.netlist} netlists, {len(points)} corners, {loads} model loads")
         print("\n".join(bench.corner_table(args.name, figures, shown, rows)))
         if drawn:
@@ -133,10 +147,22 @@ def run_size_command(args) -> int:
         started, cpu = time.monotonic(), optimise.cpu_seconds()
         # the commit when the run starts: later commits do not change what it ran
         commit = optimise.commit_of(root)
+        extraction = None
+        if not args.no_annotation:
+            extraction = Path(args.extraction) if args.extraction else annotate.default_extraction(root, args.cell)
+        elif args.extraction or args.passes:
+            raise optimise.OptimiseError("--no-annotation leaves no extraction for --extraction or --passes")
+        frozen = () if args.banks else optimise.FROZEN
         print(f"sizer size: study {study} in {storage}, cell {args.cell}, {len(plan.variables)} variables, "
-              f"{len(plan.rows)} rows, seed {seed} + worker {args.worker}")
+              f"{len(plan.rows)} rows, seed {seed} + worker {args.worker}, "
+              f"{'bare schematic' if extraction is None else f'annotated from {extraction}'}"
+              f"{', banks of ' + ' '.join(frozen) + ' frozen' if frozen else ''}")
+        if args.passes:
+            return run_passes(args, spec, plan, committed, extraction, polish, storage, study, seed, frozen,
+                              width, commit)
         workers = optimise.Workers(spec, plan, root / "build" / "runs" / f"size_{study}_{args.worker}",
-                                   args.jobs or None, args.mismatch_workers or None)
+                                   args.jobs or None, args.mismatch_workers or None, extraction, frozen)
+        sized_on = workers.extraction.name if workers.extraction else "schematic alone"
         outcome = optimise.optimise(plan, workers, args.trials, storage, study, seed, args.worker, polish, width)
         loads, workers_active = workers.model_loads, workers.active
         workers.close()
@@ -144,7 +170,8 @@ def run_size_command(args) -> int:
         spent = optimise.cpu_seconds() - cpu
         optimise.record_run(storage, study, args.worker, {
             "trials": args.trials, "polished": outcome.polished, "cpu_s": spent, "loads": loads,
-            "wall_s": time.monotonic() - started, "jobs": workers_active, "commit": commit})
+            "wall_s": time.monotonic() - started, "jobs": workers_active, "commit": commit,
+            "sized_on": sized_on})
         print(f"trials in the study: {outcome.trials} ({', '.join(f'{n} {s}' for s, n in sorted(outcome.states.items()))}); "
               f"polished {outcome.polished}; model loads {loads}; "
               f"CPU {spent / 60:.1f} min, wall {(time.monotonic() - started) / 60:.1f} min")
@@ -152,15 +179,40 @@ def run_size_command(args) -> int:
             print("sizer size: no accepted candidate yet", file=sys.stderr)
             return 1
         path = optimise.write_sizes(root / "build" / "sizing" / f"{study}.sizes.toml", root, plan, outcome,
-                                    study, storage, seed + args.worker, commit)
+                                    study, storage, seed + args.worker, commit, sized_on)
         print(f"best: trial {outcome.best_trial}; wrote {path}")
     except (specfile.SpecError, sim.SimError, ngspice.WorkerError, netlists.NetlistError,
-            optimise.OptimiseError, ValueError) as e:
+            optimise.OptimiseError, annotate.AnnotateError, passes.PassError, ValueError) as e:
         print(f"sizer size: {e}", file=sys.stderr)
         return 1
     finally:
         if workers is not None:
             workers.close()
+    return 0
+
+
+def run_passes(args, spec, plan, committed, extraction, polish, storage, study, seed, frozen, width, commit) -> int:
+    from . import optimise
+
+    if args.worker:
+        raise optimise.OptimiseError("--passes lays out each pass's best, so it runs as worker 0 alone")
+    root = spec.root
+    results, why = passes.run(spec, plan, committed, extraction, args.passes, args.trials, polish, storage, study,
+                              seed, root / "build" / "passes" / study, args.jobs or None,
+                              args.mismatch_workers or None, frozen, width)
+    print(why)
+    last = results[-1]
+    outcome = optimise.Outcome(last.best, last.best_trial, last.rows, last.trials, last.states, 0)
+    notes = ["[passes]", f'stopped = "{why}"']
+    for r in results:
+        notes += [f"[passes.pass{r.number}]", f'study = "{r.study}"', f'sized_on = "{r.sized_on}"',
+                  f'extracted = "{r.extracted_name}"', f"best_trial = {r.best_trial}",
+                  f"step_mv = [{r.before.step_mv!r}, {r.after.step_mv!r}]",
+                  f"charge_ns = [{r.before.charge_ns!r}, {r.after.charge_ns!r}]",
+                  f"cpu_s = {r.cpu_s!r}", f"wall_s = {r.wall_s!r}"]
+    path = optimise.write_sizes(root / "build" / "sizing" / f"{study}.sizes.toml", root, plan, outcome,
+                                last.study, storage, seed, commit, last.sized_on, notes)
+    print(f"best: pass {last.number}, trial {last.best_trial}; wrote {path}")
     return 0
 
 

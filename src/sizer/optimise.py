@@ -19,6 +19,14 @@ ACCEPTED, MISSED, PRUNED, REJECTED = "accepted", "missed", "pruned", "rejected"
 # score of a candidate that has no figure at all, so that the search steps away from it
 PENALTY = 1e3
 
+# Sizes in um land on the layout grid before a candidate runs, so that the candidate scored is
+# the one drawn (design review W20)
+GRID_UM = 0.005
+
+# Sampled decks whose bias banks the optimiser runs frozen: one replica a line, without mismatch
+# (runs/frozen_banks.md holds the comparison with the deck as signoff runs it)
+FROZEN = ("ci_sigma",)
+
 # The cell's VDDA current against its share of row 4 in the budget sheet
 BUDGET_ROWS = {"sa_ci_cell": ("ci_cell_current", "ci_steps.ia_ua", "vdda_ua_cell", "uA")}
 
@@ -41,6 +49,17 @@ class Plan:
     @property
     def binding(self) -> tuple[Row, ...]:
         return tuple(row for row in self.rows if not row.stretch)
+
+    def snap(self, candidate: dict[str, float]) -> dict[str, float]:
+        """The candidate with each size in um on the layout grid, kept inside its range."""
+        out = dict(candidate)
+        for v in self.variables:
+            if v.unit != "um" or v.integer or v.name not in out:
+                continue
+            low, high = math.ceil(v.low / GRID_UM - 1e-9), math.floor(v.high / GRID_UM + 1e-9)
+            steps = min(high, max(low, round(out[v.name] / GRID_UM)))
+            out[v.name] = round(steps * GRID_UM, 6)
+        return out
 
     def corner_jobs(self) -> list[tuple[str, str]]:
         """(bench, corner) of every corner row, in the spec's corner order."""
@@ -279,24 +298,43 @@ def describe(plan: Plan, verdict: Verdict) -> str:
 
 # ngspice workers for every (bench, corner) and the Monte Carlo groups
 
+def deck_values(defaults: dict[str, float], candidate: dict[str, float]) -> dict[str, float]:
+    """The candidate's values that a deck takes: its sizes and .params, and the bias
+    generator's replicas, which copy the cell's sizes."""
+    out = {k: v for k, v in candidate.items() if k in defaults}
+    for replica, size in bench.REPLICAS.items():
+        if replica in defaults and size in candidate:
+            out[replica] = candidate[size]
+    return out
+
+
 class Workers:
     """Warm ngspice workers for a plan: one a (bench, corner) for the corner rows, and several
     mismatch workers a sampled group, which split its samples by k. Sample k is drawn by
     `setseed base + k`, so the split does not change the draws."""
 
     def __init__(self, spec: Spec, plan: Plan, folder: Path, active: int | None = None,
-                 mismatch_workers: int | None = None):
-        from . import ngspice
+                 mismatch_workers: int | None = None, extraction: Path | None = None,
+                 frozen: tuple[str, ...] = ()):
+        from . import annotate, ngspice
 
         root = spec.root
         self.active = max(1, active or os.cpu_count() or 1)
         self.folder = Path(folder)
         cell_sizes = bench.sizes(root, plan.cell)
-        nets = netlists.write_parametric(root, [plan.cell], self.folder / "netlists")
+        # the schematic, or the schematic carrying the last extraction's wiring and diffusion
+        self.extraction = None
+        if extraction is None:
+            nets = netlists.write_parametric(root, [plan.cell], self.folder / "netlists")
+        else:
+            netlist, self.extraction = annotate.write(root, plan.cell, extraction, self.folder / "netlists")
+            nets = [netlist]
         self.defaults: dict[str, dict[str, float]] = {}
         decks = {}
         for name in sorted({row.bench for row in plan.rows}):
             text = (root / "benches" / f"{name}.sp").read_text()
+            if name in frozen:
+                text = bench.frozen_banks(text, f"benches/{name}.sp")
             decks[name] = ngspice.split_deck(text, f"benches/{name}.sp")
             self.defaults[name] = {**bench.bench_params(text), **cell_sizes}
         for v in plan.variables:
@@ -328,12 +366,7 @@ class Workers:
         return sum(w.model_loads for w in self.all())
 
     def params(self, name: str, candidate: dict[str, float]) -> dict[str, float]:
-        defaults = self.defaults[name]
-        out = {k: v for k, v in candidate.items() if k in defaults}
-        for replica, size in bench.REPLICAS.items():
-            if replica in defaults and size in candidate:
-                out[replica] = candidate[size]
-        return out
+        return deck_values(self.defaults[name], candidate)
 
     def _one(self, job, candidate):
         from . import ngspice
@@ -425,8 +458,9 @@ class Outcome:
 
 
 def optimise(plan: Plan, evaluator, trials: int, storage: str | None, study_name: str, seed: int,
-             worker: int = 0, polish_count: int = 0, width=None, say=print) -> Outcome:
-    """Run `trials` Optuna trials on one study, then polish the study's best candidate."""
+             worker: int = 0, polish_count: int = 0, width=None, say=print, starts=()) -> Outcome:
+    """Run `trials` Optuna trials on one study, then polish the study's best candidate. The
+    committed sizes, and each (candidate, source) of `starts`, are the study's first trials."""
     import optuna
 
     if trials < 0 or polish_count < 0:
@@ -435,13 +469,17 @@ def optimise(plan: Plan, evaluator, trials: int, storage: str | None, study_name
     optuna.logging.set_verbosity(optuna.logging.ERROR)
     sampler = optuna.samplers.TPESampler(seed=seed + worker)
     study = _open_study(study_name, storage, sampler, _pruner(plan.tolerance))
-    if worker == 0 and not any(t.user_attrs.get("source") == "committed" for t in study.trials):
-        study.enqueue_trial(plan.start, user_attrs={"source": "committed"})
+    if worker == 0:
+        sources = {t.user_attrs.get("source") for t in study.trials}
+        for point, source in [(plan.start, "committed"), *starts]:
+            if source not in sources:
+                study.enqueue_trial(plan.snap(point), user_attrs={"source": source})
     corner_names = [c for _, c in plan.corner_jobs()]
     corner_names = list(dict.fromkeys(corner_names))
 
     def objective(trial):
-        candidate = {v.name: _suggest(trial, v) for v in plan.variables}
+        candidate = plan.snap({v.name: _suggest(trial, v) for v in plan.variables})
+        trial.set_user_attr("candidate", candidate)
         order = corner_order(study.get_trials(deepcopy=False), corner_names)
 
         def report(step, value):
@@ -492,7 +530,7 @@ def optimise(plan: Plan, evaluator, trials: int, storage: str | None, study_name
         states[state] = states.get(state, 0) + 1
     if best is None:
         return Outcome(None, None, {}, len(study.trials), states, polished)
-    return Outcome({v.name: best.params[v.name] for v in plan.variables}, best.number,
+    return Outcome(plan.snap({v.name: best.params[v.name] for v in plan.variables}), best.number,
                    best.user_attrs["rows"], len(study.trials), states, polished)
 
 
@@ -564,11 +602,19 @@ def polish(plan: Plan, evaluator, start: dict[str, float], start_score: float, c
     if not free or count <= 0:
         return points
 
+    start = plan.snap(start)
+    scored: dict[tuple, float] = {}
+
     def score(u) -> float:
         candidate = dict(start)
         candidate.update({v.name: _from_unit(v, x) for v, x in zip(free, u)})
+        candidate = plan.snap(candidate)
         if all(math.isclose(candidate[k], start[k], rel_tol=1e-12) for k in start):
             return start_score
+        # moves smaller than the grid land on a point already run
+        key = tuple(sorted(candidate.items()))
+        if key in scored:
+            return scored[key]
         if len(points) >= count:
             raise _Spent
         verdict = judge(plan, evaluator, candidate, order,
@@ -576,9 +622,8 @@ def polish(plan: Plan, evaluator, start: dict[str, float], start_score: float, c
         points.append((candidate, verdict))
         if seen is not None:
             seen(candidate, verdict)
-        if verdict.state in (ACCEPTED, MISSED):
-            return verdict.score(plan)
-        return PENALTY + verdict.shortfall(plan)
+        scored[key] = verdict.score(plan) if verdict.state in (ACCEPTED, MISSED) else PENALTY + verdict.shortfall(plan)
+        return scored[key]
 
     # scipy's maxfev is not a hard limit inside a line search, so the count is kept here
     x0 = [_to_unit(v, start[v.name]) for v in free]
@@ -607,7 +652,7 @@ def commit_of(root: Path) -> str:
 
 
 def write_sizes(path: Path, root: Path, plan: Plan, outcome: Outcome, study_name: str, storage: str,
-                seed: int, commit: str) -> Path:
+                seed: int, commit: str, extraction: str = "schematic alone", notes=()) -> Path:
     cell_sizes = dict(bench.sizes(root, plan.cell))
     deck = {}
     for v in plan.variables:
@@ -627,6 +672,7 @@ def write_sizes(path: Path, root: Path, plan: Plan, outcome: Outcome, study_name
         f"trials = {outcome.trials}",
         f"seed = {seed}",
         f'commit = "{commit}"',
+        f'extraction = "{extraction}"',
         "",
         f"[{plan.cell}]",
         *[f"{k} = {netlists.number(v)}" for k, v in cell_sizes.items()],
@@ -637,6 +683,7 @@ def write_sizes(path: Path, root: Path, plan: Plan, outcome: Outcome, study_name
     ]
     for name, (value, corner, margin) in outcome.verdict_rows.items():
         lines += [f"[rows.{name}]", f"value = {value!r}", f'corner = "{corner}"', f"margin = {margin!r}", ""]
+    lines += [*notes, ""] if notes else []
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

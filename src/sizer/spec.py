@@ -4,7 +4,7 @@ from __future__ import annotations
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 
@@ -21,7 +21,7 @@ NAME = re.compile(r"^[A-Za-z0-9_.+-]+$")
 
 # Keys of the sizer's own file
 SPEC_KEYS = ("include", "project_rows", "converter", "timing", "trim", "budget", "optimise", "templates",
-             "variable")
+             "row_scale", "variable")
 VARIABLE_KEYS = ("name", "cell", "low", "high", "log", "integer", "unit")
 
 # Numbers of each section and what each must be. Every key is required, so a key added to
@@ -121,6 +121,8 @@ class Row:
     about: str | None = None
     reason: str | None = None
     at: tuple[tuple[str, tuple[float | str, ...]], ...] = ()
+    # what the normalised margin divides by, where the limit can't serve (a limit of 0)
+    scale: float | None = None
 
     @property
     def bench(self) -> str:
@@ -570,6 +572,22 @@ def load(path, root=None) -> Spec:
             if name in benches:
                 raise entry.fail("name", f"bench {name!r} is defined twice")
             benches.append(name)
+
+    # Scales of the rows whose limit can't normalise their margin
+    scales = own.data.get("row_scale", {})
+    entry = _Entry(own, scales, "row_scale")
+    named = {row.name for row in rows}
+    for name in scales:
+        if name not in named:
+            raise entry.fail(name, f"row_scale names {name!r}, which is no row")
+        value = entry.number(name)
+        if value <= 0:
+            raise entry.fail(name, f"the scale of {name} must be above 0, not {value}")
+    rows = [replace(row, scale=float(scales[row.name])) if row.name in scales else row for row in rows]
+    for row in rows:
+        if row.scale is None and 0 in (row.min, row.max) and (not row.two_sided or row.min == row.max):
+            raise own.error(f"row {row.name} has a limit of 0, so its margin needs a [row_scale] entry "
+                            "(its own unit would weigh it against the relative rows)", "row_scale")
 
     # Sections
     sections = {}
