@@ -159,3 +159,17 @@ def test_a_cut_step_voids_the_run(tmp_path):
     # with V_lsbc out of M_ci's reach the comparator never fires and CLK_CI cuts every step
     with pytest.raises(sim.SimError, match="t_off .*failed"):
         _run_with(tmp_path, "cut", vlsbc=0.40)
+
+
+def test_max_step_of_the_optimiser_replaces_the_tran_line_alone():
+    text = (ROOT / "benches" / "ci_steps.sp").read_text()
+    faster = bench.with_max_step(text, "0.5n")
+    assert "tran 0.01n 1910n 0 0.5n\n" in faster and "tran 0.01n 1910n 0 0.1n" not in faster
+    assert faster.replace("0 0.5n\n", "0 0.1n\n") == text
+
+
+@pytest.mark.parametrize("text", ["* deck\n.control\nop\n.endc\n", "tran 0.01n 10n 0 0.1n\ntran 0.01n 20n 0 0.1n\n",
+                                  "tran 0.01n 10n\n"])
+def test_max_step_of_a_garbled_deck_fails(text):
+    with pytest.raises(sim.SimError):
+        bench.with_max_step(text, "0.5n")

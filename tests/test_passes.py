@@ -21,7 +21,7 @@ def loop(monkeypatch, tmp_path, figures, count=3):
     p = plan()
 
     class Workers:
-        def __init__(self, spec, plan, folder, jobs, mismatch, extraction, frozen):
+        def __init__(self, spec, plan, folder, jobs, mismatch, extraction, frozen, max_step):
             calls["sized_on"].append(Path(extraction).name)
             self.extraction = SimpleNamespace(name=Path(extraction).stem)
 

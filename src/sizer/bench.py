@@ -303,3 +303,18 @@ def frozen_banks(text: str, where: str = "benches/ci_sigma.sp") -> str:
     if re.search(r"\{\s*100\s*\*", text):
         raise sim.SimError(f"{where}: a bank current '{{100 * ...}}' is left after freezing")
     return text
+
+
+# The optimiser's transient: a longer maximum step than the decks' own
+TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$")
+
+
+def with_max_step(text: str, step: str, where: str = "deck") -> str:
+    """The deck with the maximum step of its one tran line replaced by `step`."""
+    lines = [line for line in text.splitlines() if line.strip().lower().startswith("tran ")]
+    if len(lines) != 1:
+        raise sim.SimError(f"{where}: expected one tran line, found {len(lines)}")
+    m = TRAN_LINE.match(lines[0].strip())
+    if not m:
+        raise sim.SimError(f"{where}: '{lines[0].strip()}' is not 'tran STEP STOP 0 MAXSTEP'")
+    return replace_once(text, lines[0] + "\n", f"tran {m.group(1)} {m.group(2)} 0 {step}\n", where)

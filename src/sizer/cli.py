@@ -54,6 +54,8 @@ def main(argv: list[str] | None = None) -> int:
                         "settle or N passes (default: one sizing, no layout)")
     z.add_argument("--banks", action="store_true",
                    help="run the bias banks of the sampled decks as signoff does, not frozen")
+    z.add_argument("--deck-step", action="store_true",
+                   help="run each deck with its own maximum transient step, not the optimiser's longer one")
     z.add_argument("--spec", default="spec/column_adc.toml")
     args = ap.parse_args(argv)
     if args.cmd == "bench":
@@ -152,16 +154,19 @@ def run_size_command(args) -> int:
             extraction = Path(args.extraction) if args.extraction else annotate.default_extraction(root, args.cell)
         elif args.extraction or args.passes:
             raise optimise.OptimiseError("--no-annotation leaves no extraction for --extraction or --passes")
-        frozen = () if args.banks else optimise.FROZEN
+        benches = {row.bench for row in plan.rows}
+        frozen = () if args.banks else tuple(b for b in optimise.FROZEN if b in benches)
+        max_step = {} if args.deck_step else {b: s for b, s in optimise.MAX_STEP.items() if b in benches}
         print(f"sizer size: study {study} in {storage}, cell {args.cell}, {len(plan.variables)} variables, "
               f"{len(plan.rows)} rows, seed {seed} + worker {args.worker}, "
               f"{'bare schematic' if extraction is None else f'annotated from {extraction}'}"
-              f"{', banks of ' + ' '.join(frozen) + ' frozen' if frozen else ''}")
+              f"{', banks of ' + ' '.join(frozen) + ' frozen' if frozen else ''}"
+              f"{', maximum step ' + ', '.join(f'{s} in {b}' for b, s in max_step.items()) if max_step else ''}")
         if args.passes:
             return run_passes(args, spec, plan, committed, extraction, polish, storage, study, seed, frozen,
-                              width, commit)
+                              max_step, width, commit)
         workers = optimise.Workers(spec, plan, root / "build" / "runs" / f"size_{study}_{args.worker}",
-                                   args.jobs or None, args.mismatch_workers or None, extraction, frozen)
+                                   args.jobs or None, args.mismatch_workers or None, extraction, frozen, max_step)
         sized_on = workers.extraction.name if workers.extraction else "schematic alone"
         outcome = optimise.optimise(plan, workers, args.trials, storage, study, seed, args.worker, polish, width)
         loads, workers_active = workers.model_loads, workers.active
@@ -191,7 +196,8 @@ def run_size_command(args) -> int:
     return 0
 
 
-def run_passes(args, spec, plan, committed, extraction, polish, storage, study, seed, frozen, width, commit) -> int:
+def run_passes(args, spec, plan, committed, extraction, polish, storage, study, seed, frozen, max_step, width,
+               commit) -> int:
     from . import optimise
 
     if args.worker:
@@ -199,7 +205,7 @@ def run_passes(args, spec, plan, committed, extraction, polish, storage, study, 
     root = spec.root
     results, why = passes.run(spec, plan, committed, extraction, args.passes, args.trials, polish, storage, study,
                               seed, root / "build" / "passes" / study, args.jobs or None,
-                              args.mismatch_workers or None, frozen, width)
+                              args.mismatch_workers or None, frozen, max_step, width)
     print(why)
     last = results[-1]
     outcome = optimise.Outcome(last.best, last.best_trial, last.rows, last.trials, last.states, 0)

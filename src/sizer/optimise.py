@@ -26,6 +26,11 @@ GRID_UM = 0.005
 # Sampled decks whose bias banks the optimiser runs frozen: one replica a line, without mismatch
 # (runs/frozen_banks.md holds the comparison with the deck as signoff runs it)
 FROZEN = ("ci_sigma",)
+# The optimiser's maximum transient step of these decks, against their own 0.1 ns. Over 21 corners and 80
+# samples it moved the row figures by at most 0.01 ns, 0.9 uV of mean step, 0.0026 LSB of spread
+# and 5e-6 of sigma/mean, for 1.45 times less CPU (runs/transient_step.md). V_top itself drifts
+# by up to 19 uV over 34 steps, so signoff's decks keep 0.1 ns.
+MAX_STEP = {"ci_steps": "0.5n", "ci_sigma": "0.5n"}
 
 # The cell's VDDA current against its share of row 4 in the budget sheet
 BUDGET_ROWS = {"sa_ci_cell": ("ci_cell_current", "ci_steps.ia_ua", "vdda_ua_cell", "uA")}
@@ -315,7 +320,7 @@ class Workers:
 
     def __init__(self, spec: Spec, plan: Plan, folder: Path, active: int | None = None,
                  mismatch_workers: int | None = None, extraction: Path | None = None,
-                 frozen: tuple[str, ...] = ()):
+                 frozen: tuple[str, ...] = (), max_step: dict[str, str] | None = None):
         from . import annotate, ngspice
 
         root = spec.root
@@ -335,6 +340,8 @@ class Workers:
             text = (root / "benches" / f"{name}.sp").read_text()
             if name in frozen:
                 text = bench.frozen_banks(text, f"benches/{name}.sp")
+            if name in (max_step or {}):
+                text = bench.with_max_step(text, max_step[name], f"benches/{name}.sp")
             decks[name] = ngspice.split_deck(text, f"benches/{name}.sp")
             self.defaults[name] = {**bench.bench_params(text), **cell_sizes}
         for v in plan.variables:

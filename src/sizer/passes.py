@@ -182,8 +182,8 @@ def cell_sizes(plan: optimise.Plan, committed: dict[str, float], candidate: dict
 
 def run(spec: Spec, plan: optimise.Plan, committed: dict[str, float], first: Path, count: int, trials: int,
         polish: int, storage: str, study: str, seed: int, folder: Path, jobs: int | None = None,
-        mismatch_workers: int | None = None, frozen: tuple[str, ...] = (), width=None,
-        say=print) -> tuple[list[PassResult], str]:
+        mismatch_workers: int | None = None, frozen: tuple[str, ...] = (), max_step: dict[str, str] | None = None,
+        width=None, say=print) -> tuple[list[PassResult], str]:
     """Up to `count` passes, the first on the annotation of `first`. Returns the passes and why
     they stopped."""
     if count < 1:
@@ -196,7 +196,7 @@ def run(spec: Spec, plan: optimise.Plan, committed: dict[str, float], first: Pat
         here = folder / f"pass{number}"
         cpu, started = optimise.cpu_seconds(), time.monotonic()
         workers = optimise.Workers(spec, plan, here / "runs", jobs, mismatch_workers, extraction=extraction,
-                                   frozen=frozen)
+                                   frozen=frozen, max_step=max_step)
         sized_on = workers.extraction.name
         say(f"pass {number}: study {name}, on the schematic annotated from {sized_on}")
         starts = [(results[-1].best, f"pass{number - 1} best")] if results else []
