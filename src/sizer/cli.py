@@ -209,7 +209,8 @@ def run_passes(args, spec, plan, committed, extraction, polish, storage, study, 
     print(why)
     last = results[-1]
     outcome = optimise.Outcome(last.best, last.best_trial, last.rows, last.trials, last.states, 0)
-    notes = ["[passes]", f'stopped = "{why}"']
+    notes = ["[passes]", f"count = {args.passes}", f"trials = {args.trials}", f"polish = {polish}",
+             f'stopped = "{why}"']
     for r in results:
         notes += [f"[passes.pass{r.number}]", f'study = "{r.study}"', f'sized_on = "{r.sized_on}"',
                   f'extracted = "{r.extracted_name}"', f"best_trial = {r.best_trial}",

@@ -30,6 +30,9 @@ runs/; each report names its command and commit:
 | crossings.py | ci_steps at the crossings of studies/crossings.toml, outside CI |
 | variable_extremes.py | ci_steps with each design variable at an end of its range |
 | sizing_report.py | a sizing study: its trials and CPU time, and its best candidate against the committed sizes |
+| candidate_signoff.py | sizing candidates through signoff, each on its own layout in a scratch copy, beside the committed sizes |
+| frozen_banks.py | ci_sigma's step sigma with the bias banks frozen against the deck as signoff runs it |
+| transient_tolerance.py | the decks' transient settings against a tight reference; `--confirm 0.5n` compares a maximum step over every corner and sample |
 
 The cell's two decks: benches/ci_steps.sp (34 steps over the span, at every corner) and
 benches/ci_sigma.sp (4 steps under mismatch, bias lines from banks of 100 replicas).
@@ -54,16 +57,42 @@ size can be altered. One more worker loads the tt_mm section for mismatch and dr
 that outlives the wall-clock guard fails with the corner, the deck and the candidate named.
 
 ## Sizing
-`sizer size --trials N` sizes sa_ci_cell on the schematic. Optuna's TPE sampler (seeded from the
-spec file's [optimise] table) proposes the [[variable]] entries of the spec file; the first trial
-of a new study is the committed sizes. Each candidate runs the cell's rows at every corner,
+`sizer size --trials N` sizes sa_ci_cell on the schematic annotated from the last extraction.
+Optuna's TPE sampler (seeded from the spec file's [optimise] table) proposes the [[variable]]
+entries of the spec file; the first trial of a new study is the committed sizes. Sizes in um are
+snapped to the 0.005 um layout grid before a candidate runs. Each candidate runs the cell's rows at every corner,
 corners that were worst for earlier candidates first, then the Monte Carlo sets of the sampled
 rows (40 samples at tt_27C_1v80 and 40 at ss_85C_1v62, split by sample over several mismatch
 workers). A candidate is accepted only with a figure for every row, corner and sample, and with
 every binding row met. One that is out of a binding row by more than `prune_tolerance` (in the
 row's normalised margin) is pruned as soon as a batch of corners shows it. A missing, NaN or
 unparsed figure, or an ngspice error, rejects it. The rows are the cell's project rows and its
-VDDA current against the budget sheet's `vdda_ua_cell`.
+VDDA current against the budget sheet's `vdda_ua_cell`. A row whose limit is 0 takes its margin
+in the unit that the spec file's [row_scale] table gives it (ci_step_span in 25 mV steps).
+
+Two things make a candidate cheaper than signoff's runs of the same decks. The bias banks of
+ci_sigma are frozen (one replica a line with its mismatch taken out, runs/frozen_banks.md), and
+both decks run with a 0.5 ns maximum transient step instead of 0.1 ns (runs/transient_step.md).
+`--banks` and `--deck-step` turn these off.
+
+### Back-annotation
+The schematic alone does not size this cell: wiring and diffusion add about 14 % to the step and
+several nanoseconds to the charge. `sizer size` therefore reads the last extracted netlist
+(signoff's, build/signoff/column_adc/netlists/sa_ci_cell.spice, or `--extraction PATH`) and
+writes an annotated parametric netlist under build/runs/. Every wiring capacitor of the
+extraction goes into an include named after it (sa_ci_cell_pex_ followed by the first 12 digits
+of the netlist's sha256), placed inside the subcircuit. Every MOS device gets the drain and source
+diffusion of its extracted twin, as lengths times its width parameter, so the diffusion follows
+a candidate's width. A missing netlist, a required node without capacitance (VTOP, VCI, X, Y,
+AZL, AZR, TCI), an unparsed line or a device that matches no schematic device fails. `--no-annotation`
+sizes the bare schematic. `sizer bench NAME --netlist annotated` runs any deck the same way.
+
+`sizer size --passes N` repeats the loop. Each pass sizes on the current annotation, lays out
+its best candidate in a scratch copy of the project (build/passes/STUDY/passN/layout), extracts
+it with `signoff extract`, and runs the candidate again on that new annotation at tt_27C_1v80 and
+ss_85C_1v62. The passes stop when the step at tt and the longest charge time at ss_85C_1v62
+move less than 1 % and 0.5 ns, or after N passes, and the run says which. Each pass is its own
+study (STUDY_passK), whose first trials are the committed sizes and the previous pass's best.
 
 The score is the sum of the binding rows' normalised shortfalls; among accepted candidates the
 larger least margin wins, then the smaller VDDA current times the estimated layout width. After
@@ -72,9 +101,11 @@ variables (`--polish N` candidates, by default the spec file's count), under the
 polish adds its points to the study, so the best is never worse than its start.
 
 A run prints a line a trial and writes the best accepted candidate to
-build/sizing/STUDY.sizes.toml, with the study, trial, seed and commit. That file is a proposal:
-sizing/column_adc.sizes.toml takes its values only after `signoff sim` on the extracted layout
-confirms them. The study lives in build/optuna/STUDY.db (SQLite), so a second run of the same
+build/sizing/STUDY.sizes.toml, with the study, trial, seed, commit and the extraction that it was
+sized on. That file is a proposal: sizing/column_adc.sizes.toml takes its values only after
+signoff on the candidate's own layout passes every row of the cell with a larger least margin
+than the committed cell's. `scripts/candidate_signoff.py --candidate committed=committed
+--candidate best=build/sizing/STUDY.sizes.toml --out runs/NAME.md` does that in scratch copies. The study lives in build/optuna/STUDY.db (SQLite), so a second run of the same
 study resumes it. Several processes can share one study, each with its own `--worker` index
 (its sampler seed is the base plus the index):
 
