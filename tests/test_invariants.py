@@ -369,3 +369,26 @@ def test_every_candidate_run_is_on_the_grid(tmp_path):
     polished = [tuple(sorted(t.params.items())) for t in study.trials if t.user_attrs["source"] == "polish"]
     start = tuple(sorted(plan().snap(study.trials[outcome.best_trial].params).items()))
     assert len(polished) == len(set(polished)) and start not in polished
+
+
+# a search near the committed point
+
+def test_narrowed_ranges_sit_around_the_start_inside_the_full_range():
+    p = plan()
+    near = optimise.narrowed(p, 0.1)
+    ranges = {v.name: (v.low, v.high) for v in near.variables}
+    assert ranges["mci_l"] == pytest.approx((4 / 1.1, 4 * 1.1))          # log
+    assert ranges["vlsbc"] == pytest.approx((0.1845, 0.2255))            # linear
+    assert ranges["mci_w"] == pytest.approx((0.42, 0.462))               # clipped at the full range's low end
+    assert near.start == p.start and near.rows == p.rows
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, -0.1])
+def test_narrowing_by_no_fraction_fails(fraction):
+    with pytest.raises(optimise.OptimiseError, match="fraction"):
+        optimise.narrowed(plan(), fraction)
+
+
+def test_a_range_narrower_than_the_grid_fails():
+    with pytest.raises(optimise.OptimiseError, match="layout grid"):
+        optimise.narrowed(plan(), 0.001)

@@ -54,6 +54,8 @@ def main(argv: list[str] | None = None) -> int:
                         "settle or N passes (default: one sizing, no layout)")
     z.add_argument("--banks", action="store_true",
                    help="run the bias banks of the sampled decks as signoff does, not frozen")
+    z.add_argument("--around", type=float, default=0.0,
+                   help="search only within this fraction of the committed sizes and levels (for example 0.15)")
     z.add_argument("--deck-step", action="store_true",
                    help="run each deck with its own maximum transient step, not the optimiser's longer one")
     z.add_argument("--spec", default="spec/column_adc.toml")
@@ -138,6 +140,8 @@ def run_size_command(args) -> int:
             raise optimise.OptimiseError(f"cell {args.cell}: sizing/column_adc.sizes.toml has no [{args.cell}]")
         committed = sized[args.cell]
         plan = optimise.make_plan(spec, args.cell, committed, decks)
+        if args.around:
+            plan = optimise.narrowed(plan, args.around)
         width = None
         if args.cell in WIDTH_ESTIMATES:
             from . import layout
@@ -210,6 +214,7 @@ def run_passes(args, spec, plan, committed, extraction, polish, storage, study, 
     last = results[-1]
     outcome = optimise.Outcome(last.best, last.best_trial, last.rows, last.trials, last.states, 0)
     notes = ["[passes]", f"count = {args.passes}", f"trials = {args.trials}", f"polish = {polish}",
+             f"around = {args.around}",
              f'stopped = "{why}"']
     for r in results:
         notes += [f"[passes.pass{r.number}]", f'study = "{r.study}"', f'sized_on = "{r.sized_on}"',

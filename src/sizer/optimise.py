@@ -8,7 +8,7 @@ import subprocess
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import aggregate, bench, netlists, sim
@@ -125,6 +125,25 @@ def make_plan(spec: Spec, cell: str, sizes: dict[str, float], deck_params: dict[
             raise OptimiseError(f"variable {v.name}: the committed value {value:g} lies outside {v.low:g}..{v.high:g}")
         start[v.name] = value
     return Plan(cell, tuple(rows), corners, variables, start, float(spec.optimise["prune_tolerance"]))
+
+
+def narrowed(plan: Plan, fraction: float) -> Plan:
+    """The plan with each variable's range cut to the start times 1/(1 + fraction) .. (1 + fraction)
+    on a log scale, or the start plus or minus `fraction` of itself, inside its own range. A
+    search near a working point, where most of the full range does not work."""
+    if not 0 < fraction < 1:
+        raise OptimiseError(f"--around {fraction}: a fraction between 0 and 1")
+    variables = []
+    for v in plan.variables:
+        x = plan.start[v.name]
+        low, high = (x / (1 + fraction), x * (1 + fraction)) if v.log else (x - fraction * abs(x), x + fraction * abs(x))
+        low, high = max(v.low, low), min(v.high, high)
+        if v.integer:
+            low, high = math.ceil(low), math.floor(high)
+        if v.unit == "um" and high - low < GRID_UM:
+            raise OptimiseError(f"variable {v.name}: {low:g}..{high:g} holds no step of the layout grid")
+        variables.append(replace(v, low=low, high=high))
+    return replace(plan, variables=tuple(variables))
 
 
 # Judging one candidate
