@@ -37,7 +37,8 @@ bench:
 	@test -n "$(NAME)" || { echo "make bench NAME=<deck of benches/>"; exit 1; }
 	$(PY) -m sizer.cli bench $(NAME) $(ARGS)
 
-# make size TRIALS=N [ARGS="--storage URL --study NAME --worker I"]: Optuna trials from the committed sizes
+# make size TRIALS=N [ARGS="--passes 3 --around 0.1" or "--storage URL --study NAME --worker I"]:
+# Optuna trials from the committed sizes, on the schematic annotated from the last extraction
 TRIALS ?= 2
 size:
 	$(PY) -m sizer.cli size --trials $(TRIALS) $(ARGS)

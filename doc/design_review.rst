@@ -193,6 +193,18 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - signoff's fault check of aggregation_swaps_min_max passes: with the patch,
        tests/test_aggregate.py fails with "not the worst corner". Its pending row is gone.
      - covered
+   * - R19 a zero-limit row is scored in its own unit
+     - ci_step_span (min 0 mV) was normalised by 1, so a 0.6 mV miss weighed 0.60 against a spread
+       47 % over its limit weighing 0.47. Five of the first sizing run's seven pruned trials went
+       on it, with shortfalls of 8 to 175.
+     - medium
+     - The spec file's [row_scale] table gives ci_step_span a scale of one coarse step, 25 mV. The
+       spec reader refuses a row with a limit of 0 and no scale, and the aggregation fails on one.
+     - tests/test_aggregate.py::test_a_small_span_miss_weighs_less_than_a_large_spread_miss (both
+       orders of the rows), test_zero_limit_without_a_scale_fails, test_a_scale_that_is_no_size_fails,
+       test_zero_limit_just_past_and_just_inside; tests/test_spec.py cases zero_limit_no_scale,
+       scale_of_no_row, scale_zero and scale_text
+     - covered
    * - C1 near the top of the span the coarse phase can end with no coarse code
      - 32 steps of 25 mV from V_ref + 797.5 mV leave V_top = V_ref - 2.5 mV, above a dynamic
        trip 5 mV below V_ref, so the comparator never says yes. Checked by arithmetic; not
@@ -436,3 +448,34 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        start code a two-sided row from the trim plan.
      - None yet
      - listed miss
+   * - W21 the 0.5 ns transient step does not keep every figure of the decks
+     - The issue proposed a 0.5 ns maximum step for both cell decks. Over 21 corners and 80 samples
+       on the extracted cell the step times stayed within 0.01 ns and sigma/mean within 5e-6, but
+       single steps moved by up to 2 uV and the spread by 0.0026 LSB (limit 0.002 LSB, two units
+       of the printed resolution), and V_top after 34 steps drifted by up to 19 uV
+       (runs/transient_step.md).
+     - low
+     - signoff's decks keep 0.1 ns. The optimiser runs both decks at 0.5 ns for 1.45 times less
+       CPU; every proposal goes through signoff's own decks before the sizes change.
+     - runs/transient_step.md; tests/test_transient_step.py for the comparison
+     - listed miss
+   * - W22 the annotated schematic draws other mismatch samples than the extracted cell
+     - Mismatch is drawn in netlist order, and Magic lists the extracted devices in another order
+       than the schematic. For the same seeds the optimiser's 40 samples are therefore other
+       samples than the extracted cell's: at the committed sizes 0.602 % against 0.648 % (frozen
+       banks, extracted) at tt_27C_1v80 (runs/sizing-2026-12-22-layout-full-range.md,
+       runs/frozen_banks.md).
+     - low
+     - None yet. A 40-sample sigma is known to about 11 %, which is the size of the gap. Listing the
+       annotated devices in the extraction's order would give the same draws.
+     - runs/sizing-2026-12-22-layout-full-range.md
+     - listed miss
+   * - W23 the default mode of scripts/transient_tolerance.py no longer runs
+     - Found by the helper that added its ``--confirm`` mode: the default mode looks for
+       ``replica100`` banks and a 600 ns transient, which the decks no longer hold, and stops at
+       once. runs/transient_tolerance.md (commit 23323e1) cannot be made again from this commit.
+     - low
+     - None yet; the report stands as the record of that commit.
+     - Found by running the script
+     - listed miss
+

@@ -339,8 +339,8 @@ def test_workers_give_a_candidate_the_figures_of_a_batch_run(tmp_path):
 
 def test_snap_puts_sizes_on_the_grid_and_leaves_levels_alone():
     p = plan()
-    got = p.snap(dict(p.start, mci_w=0.437265, mcas_w=0.4375, caz_w=7.3981, vlsbc=0.23571, ibias=2.327e-7))
-    assert (got["mci_w"], got["mcas_w"], got["caz_w"]) == (0.435, 0.44, 7.4)
+    got = p.snap(dict(p.start, mci_w=0.437265, mcas_w=0.4449, caz_w=7.3981, vlsbc=0.23571, ibias=2.327e-7))
+    assert (got["mci_w"], got["mcas_w"], got["caz_w"]) == (0.44, 0.44, 7.4)
     assert (got["vlsbc"], got["ibias"]) == (0.23571, 2.327e-7)
 
 

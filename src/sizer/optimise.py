@@ -19,9 +19,11 @@ ACCEPTED, MISSED, PRUNED, REJECTED = "accepted", "missed", "pruned", "rejected"
 # score of a candidate that has no figure at all, so that the search steps away from it
 PENALTY = 1e3
 
-# Sizes in um land on the layout grid before a candidate runs, so that the candidate scored is
-# the one drawn (design review W20)
-GRID_UM = 0.005
+# Sizes in um land on the drawn grid before a candidate runs, so that the candidate scored is
+# the one drawn (design review W20). The kit's generators draw a device from its centre and Magic
+# puts each half on the 5 nm grid, so W and L come out in 0.01 um steps: LVS found a W of 0.425
+# in the schematic drawn as 0.43.
+GRID_UM = 0.01
 
 # Sampled decks whose bias banks the optimiser runs frozen: one replica a line, without mismatch
 # (runs/frozen_banks.md holds the comparison with the deck as signoff runs it)

@@ -60,7 +60,7 @@ that outlives the wall-clock guard fails with the corner, the deck and the candi
 `sizer size --trials N` sizes sa_ci_cell on the schematic annotated from the last extraction.
 Optuna's TPE sampler (seeded from the spec file's [optimise] table) proposes the [[variable]]
 entries of the spec file; the first trial of a new study is the committed sizes. Sizes in um are
-snapped to the 0.005 um layout grid before a candidate runs. Each candidate runs the cell's rows at every corner,
+snapped to the 0.01 um grid on which the device generators draw W and L, before a candidate runs. Each candidate runs the cell's rows at every corner,
 corners that were worst for earlier candidates first, then the Monte Carlo sets of the sampled
 rows (40 samples at tt_27C_1v80 and 40 at ss_85C_1v62, split by sample over several mismatch
 workers). A candidate is accepted only with a figure for every row, corner and sample, and with

@@ -340,10 +340,6 @@ the comparator never trips, and with N2 no wider than N1 it trips at once
 clean cell (design review W16). Even inside these ranges many random candidates void ci_steps,
 because large steps carry V_top below the cascode's headroom before the 34th step (W17).
 
-The optimiser works on the schematic, where the committed cell's staircase falls short of V_ref
-(W15). It therefore favours larger steps than the extracted cell needs, and a candidate only
-replaces the committed sizes after `signoff sim` on its extracted layout.
-
 The first recorded run (runs/sizing-2026-12-22.md, 30 trials and 6 polish points with 6 jobs,
 started at commit b3e0ce1, whose sources and decks equal those of 59352f5, the commit that its
 sizes file names) took 471 CPU-minutes over 89 minutes, or 4.6 candidates per CPU-hour
@@ -369,3 +365,73 @@ The row ci_charge_time now holds the charge under 30 ns at every corner (W19). T
 committed cell charges in 24.87 ns at worst (signoff run of CI at 8426125). The layout-aware pass of the extracted
 node capacitances (W15) should come before the next run, because on the schematic trial 35 would
 have met that row too (28.5 ns at ss_85C_1v62, by `sizer bench ci_steps` with its values).
+
+### 4.1 Layout-aware sizing
+The optimiser now sizes the schematic annotated from the last extraction. src/sizer/annotate.py
+reads the extracted netlist of the cell and writes two things into the parametric netlist that
+the corner workers load. Every wiring capacitor of the extraction goes into an include file named
+after the extraction (sa_ci_cell_pex_ and the first 12 digits of the netlist's sha256), which is
+placed inside the subcircuit. Every MOS device also gets its drain and source diffusion, taken
+from its extracted twin as a length past the gate (0.29 um for every device of this cell), so
+that `ad = 0.29 w` and `pd = 2 (w + 0.29)` follow a candidate's width. Devices are matched by
+model, gate, body and the pair of drain and source nets. A required node without capacitance
+(VTOP, VCI, X, Y, AZL, AZR, TCI), an unparsed line, a net that the schematic lacks, or a device
+without exactly one twin is an error naming the file.
+
+Both parts are needed. On the committed cell at tt_27C_1v80 the bare schematic steps 13.2 % short
+of the extracted cell and charges 6.7 ns faster (runs/annotation_check.md). The wiring alone
+leaves the step 4.1 % short and the diffusion alone 8.8 %. The largest wiring loads are on AZL
+(6.9 fF, C_az's bottom plate, which SC joins to V_ci in the CI phase), AZR (5.2 fF), TCI (4.3 fF)
+and VCI (2.7 fF). With both parts the annotated schematic gives the extracted cell's step and
+charge time to the digits printed, at tt_27C_1v80 and at ss_85C_1v62. tests/test_annotate.py holds
+this on a layout that it draws and extracts itself, within the 2 % and 1 ns of the plan, and
+shows the gap with the annotation left out.
+
+The annotation is taken from one layout and applied to a candidate of other sizes. Its wiring
+then belongs to the old layout, while the diffusion follows the new widths. `sizer size
+--passes N` closes the loop. Each pass sizes on the current annotation, lays out its best
+candidate in a scratch copy of the project, extracts it with `signoff extract`, and runs the
+candidate again on the new annotation at tt_27C_1v80 and ss_85C_1v62. The passes stop once the
+step at tt moves by less than 1 % and the longest charge at ss_85C_1v62 by less than 0.5 ns, or
+after N passes. Every size in um is snapped to the 0.01 um grid on which the device generators draw
+W and L (the issue asked for 0.005 um, but LVS found a W of 0.425 um drawn as 0.43), before a
+candidate runs,
+so the candidate scored is the one drawn (design review W20).
+
+The row ci_step_trim now bounds the step from both sides. It holds the mean step of ci_steps at
+every corner within seven trim steps of 25 mV (23.425 to 26.575 mV, one trim step being 0.9 % of
+the coarse step), so that the 4-bit V_lsbc trim can reach 32 fine codes from code 8. Its margin is
+taken over half the window. The committed cell meets it at 26.29 mV (ss_85C_1v62) and 23.96 mV
+(ff_0C_1v98) on the extracted netlist, so the spread of the step over the corners, 2.3 mV of the
+3.15 mV window, limits its margin to about 0.26 wherever the window is centred. The row
+ci_step_span has a limit of 0, so its margin is taken in coarse steps of 25 mV, from the spec
+file's [row_scale] table (design review R19).
+
+### 4.2 The optimiser's decks
+A candidate runs two cheaper forms of the cell decks. Both were measured against the decks as
+signoff runs them before they were used.
+
+The bias banks of ci_sigma (300 devices, about 90 % of a sample's time) are frozen: each bank
+becomes one replica with `mult=1e12`, which keeps its size and current and loses its mismatch in
+the kit's models. The decks now place the column (C_T, C_ci and the cell) ahead of the bias
+generator, so that for the same seed both forms draw the same column mismatch. Over 40 samples at
+tt_27C_1v80 on the extracted cell the step's sigma/mean was 0.664 % with the banks and 0.648 %
+frozen, a difference of 0.016 % against the 0.05 % allowed, at a tenth of the CPU
+(runs/frozen_banks.md).
+
+Both decks also run with a 0.5 ns maximum transient step instead of 0.1 ns. Over the 21 corners
+and 80 samples on the extracted cell the step times moved by at most 0.01 ns, the mean step by
+0.9 uV, sigma/mean by 5e-6, and the currents by 0.05 %, for 1.45 times less CPU
+(runs/transient_step.md, run with the script's `--confirm` mode before that mode was committed).
+The steps themselves moved by up to 2 uV (0.0026 LSB) and the spread by 0.0026 LSB, which is two
+units of the printed resolution. V_top after 34 steps drifted by up to 19 uV (0.6 uV a step),
+which is a real difference. The 0.002 LSB asked of a change to the decks is therefore not met, so
+signoff's decks keep 0.1 ns, and the longer step is used by the optimiser alone, where the
+differences are a thousand times smaller than any margin it ranks by.
+
+The schematic lists its devices in another order than the extracted netlist, and mismatch is
+drawn in netlist order. The annotated schematic therefore draws another 40 samples than the
+extracted cell for the same seeds. At the committed sizes the annotated and frozen form reads
+0.602 % at tt_27C_1v80 (runs/sizing-2026-12-22-layout-full-range.md) where the extracted cell
+reads 0.664 % with the banks and 0.648 % frozen (runs/frozen_banks.md). Sigma from 40 samples is known to
+about 11 %, so the optimiser's row 3 figures carry that much uncertainty (design review W22).
