@@ -395,8 +395,7 @@ candidate again on the new annotation at tt_27C_1v80 and ss_85C_1v62. The passes
 step at tt moves by less than 1 % and the longest charge at ss_85C_1v62 by less than 0.5 ns, or
 after N passes. Every size in um is snapped to the 0.01 um grid on which the device generators draw
 W and L (the issue asked for 0.005 um, but LVS found a W of 0.425 um drawn as 0.43), before a
-candidate runs,
-so the candidate scored is the one drawn (design review W20).
+candidate runs, so the candidate scored is the one drawn (design review W20).
 
 The row ci_step_trim now bounds the step from both sides. It holds the mean step of ci_steps at
 every corner within seven trim steps of 25 mV (23.425 to 26.575 mV, one trim step being 0.9 % of
