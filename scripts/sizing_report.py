@@ -222,13 +222,7 @@ def main() -> int:
     # the study's own figures
     trials = study.get_trials(deepcopy=False)
     runs = [v for k, v in sorted(study.user_attrs.items()) if k.startswith("run_")]
-    cpu = sum(r["cpu_s"] for r in runs)
-    wall = sum(r["wall_s"] for r in runs)
-    states = {}
-    for t in trials:
-        state = t.user_attrs.get("state", t.state.name.lower())
-        states[state] = states.get(state, 0) + 1
-    full = sum(1 for t in trials if t.user_attrs.get("samples_done", 0) > 0)
+    cells, _ = run_line(trials, runs)
 
     # best and committed again, with every figure kept
     from sizer import layout
@@ -259,9 +253,7 @@ def main() -> int:
          "| trials | by state | full candidates (all corners and samples) | polish points | CPU | wall | "
          "candidates per CPU-hour | full candidates per CPU-hour |",
          "|---|---|---|---|---|---|---|---|",
-         f"| {len(trials)} | {', '.join(f'{n} {s}' for s, n in sorted(states.items()))} | {full} | "
-         f"{sum(r['polished'] for r in runs)} | {cpu / 60:.1f} min | {wall / 60:.1f} min | "
-         f"{len(trials) / (cpu / 3600):.1f} | {full / (cpu / 3600):.1f} |", "",
+         "| " + " | ".join(cells) + " |", "",
          "CPU counts the sizer and its ngspice children, as each `sizer size` process recorded it in the study "
          f"({len(runs)} process runs, {', '.join(str(r['jobs']) + ' jobs' for r in runs)}; commits at their "
          f"start: {', '.join(r.get('commit', 'not recorded') for r in runs)}).", "",
