@@ -117,7 +117,8 @@ def passes_report(args) -> int:
          f"{commit[0].lower()}{commit[1:]}, from the studies in {shown} and "
          f"build/sizing/{args.study}.sizes.toml.", "",
          (f"The run: `sizer size --passes {passes['count']} --trials {passes['trials']} --polish {passes['polish']}"
-          + (f" --around {passes['around']}" if passes.get("around") else "") + "`, "
+          + (f" --around {passes['around']}" if passes.get("around") else "")
+          + (f" --only {passes['only']}" if passes.get("only") else "") + "`, "
           if "count" in passes else "The run (its command line was not recorded in the proposal): ")
          + f"{len(numbers)} passes made. {passes['stopped'][0].upper()}{passes['stopped'][1:]}.", "",
          "## Passes", "",
@@ -163,8 +164,9 @@ def passes_report(args) -> int:
     for path, name in ((sized_on, passes[f"pass{last}"]["sized_on"]), (own, passes[f"pass{last}"]["extracted"])):
         if annotate.read(path, "sa_ci_cell").name != name:
             raise SystemExit(f"{path} is no longer the extraction {name}")
-    candidate = {v.name: (proposal["sa_ci_cell"] if v.cell == "sa_ci_cell" else proposal["bench"])[v.name]
-                 for v in plan.variables}
+    # a run with --only leaves the other variables at their committed values
+    sized = {**proposal["sa_ci_cell"], **proposal["bench"]}
+    candidate = {v.name: sized.get(v.name, plan.start[v.name]) for v in plan.variables}
 
     def width(sizes):
         return layout.width_estimate({**committed, **sizes})

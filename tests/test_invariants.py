@@ -392,3 +392,15 @@ def test_narrowing_by_no_fraction_fails(fraction):
 def test_a_range_narrower_than_the_grid_fails():
     with pytest.raises(optimise.OptimiseError, match="layout grid"):
         optimise.narrowed(plan(), 0.001)
+
+
+def test_only_keeps_the_named_variables_and_their_start():
+    p = optimise.only(plan(), ["ibias", "mci_l"])
+    assert [v.name for v in p.variables] == ["mci_l", "ibias"]
+    assert p.start == {"mci_l": 4.0, "ibias": 3e-7}
+
+
+@pytest.mark.parametrize("names", [[], ["nokit_w"]])
+def test_only_of_no_variable_fails(names):
+    with pytest.raises(optimise.OptimiseError, match="no variable"):
+        optimise.only(plan(), names)

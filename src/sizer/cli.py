@@ -56,6 +56,8 @@ def main(argv: list[str] | None = None) -> int:
                    help="run the bias banks of the sampled decks as signoff does, not frozen")
     z.add_argument("--around", type=float, default=0.0,
                    help="search only within this fraction of the committed sizes and levels (for example 0.15)")
+    z.add_argument("--only", default="",
+                   help="comma-separated variables to size; the others keep their committed values")
     z.add_argument("--deck-step", action="store_true",
                    help="run each deck with its own maximum transient step, not the optimiser's longer one")
     z.add_argument("--spec", default="spec/column_adc.toml")
@@ -140,6 +142,8 @@ def run_size_command(args) -> int:
             raise optimise.OptimiseError(f"cell {args.cell}: sizing/column_adc.sizes.toml has no [{args.cell}]")
         committed = sized[args.cell]
         plan = optimise.make_plan(spec, args.cell, committed, decks)
+        if args.only:
+            plan = optimise.only(plan, [n.strip() for n in args.only.split(",") if n.strip()])
         if args.around:
             plan = optimise.narrowed(plan, args.around)
         width = None
@@ -214,7 +218,7 @@ def run_passes(args, spec, plan, committed, extraction, polish, storage, study, 
     last = results[-1]
     outcome = optimise.Outcome(last.best, last.best_trial, last.rows, last.trials, last.states, 0)
     notes = ["[passes]", f"count = {args.passes}", f"trials = {args.trials}", f"polish = {polish}",
-             f"around = {args.around}",
+             f"around = {args.around}", f'only = "{args.only}"',
              f'stopped = "{why}"']
     for r in results:
         notes += [f"[passes.pass{r.number}]", f'study = "{r.study}"', f'sized_on = "{r.sized_on}"',

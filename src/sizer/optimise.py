@@ -148,6 +148,17 @@ def narrowed(plan: Plan, fraction: float) -> Plan:
     return replace(plan, variables=tuple(variables))
 
 
+def only(plan: Plan, names: list[str]) -> Plan:
+    """The plan with these variables alone; the others keep their committed values."""
+    known = {v.name for v in plan.variables}
+    unknown = [n for n in names if n not in known]
+    if unknown or not names:
+        raise OptimiseError(f"--only {','.join(names)}: {unknown[0] if unknown else 'nothing'} is no variable "
+                            f"of {plan.cell} (they are {', '.join(sorted(known))})")
+    return replace(plan, variables=tuple(v for v in plan.variables if v.name in names),
+                   start={n: plan.start[n] for n in names})
+
+
 # Judging one candidate
 
 @dataclass
