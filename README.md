@@ -94,6 +94,10 @@ ss_85C_1v62. The passes stop when the step at tt and the longest charge time at 
 move less than 1 % and 0.5 ns, or after N passes, and the run says which. Each pass is its own
 study (STUDY_passK), whose first trials are the committed sizes and the previous pass's best.
 
+Near a working point most of the full ranges do not work, so two options narrow the search:
+`--around 0.1` cuts every range to within 10 % of the committed value, and `--only a,b,c` sizes
+those variables alone and keeps the rest at their committed values.
+
 The score is the sum of the binding rows' normalised shortfalls; among accepted candidates the
 larger least margin wins, then the smaller VDDA current times the estimated layout width. After
 the trials, SciPy's Powell method polishes the study's best candidate over the continuous
