@@ -444,10 +444,16 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        from above, so the best candidate steps 26.5 mV on the schematic and 30.3 mV extracted
        against the plan's 25 mV. The extracted step lies beyond the trim's reach of about 7 %.
      - medium
-     - Snap the size variables to the grid in the optimiser, and give the step at the trim's
-       start code a two-sided row from the trim plan.
-     - None yet
-     - listed miss
+     - Every size is snapped to the grid before a candidate runs, and the polish moves on grid
+       points. The grid is 0.01 um, not the 0.005 um that the issue asked: the second
+       layout-aware run (study near, on the 0.005 um grid) laid out its pass-1 best with a W of
+       0.425 um, which the generators drew as 0.43 um, and LVS failed (its log only; the run was
+       stopped and not reported). The project row ci_step_trim holds the mean step within 23.425
+       to 26.575 mV at every corner.
+     - tests/test_invariants.py (snap, every candidate on the grid, a range narrower than the
+       grid); row ci_step_trim; runs/sizing-2026-12-22-layout-near.md, where every candidate
+       was run on the 0.01 um grid
+     - covered
    * - W21 the 0.5 ns transient step does not keep every figure of the decks
      - The issue proposed a 0.5 ns maximum step for both cell decks. Over 21 corners and 80 samples
        on the extracted cell the step times stayed within 0.01 ns and sigma/mean within 5e-6, but

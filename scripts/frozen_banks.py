@@ -7,8 +7,7 @@ import math
 import resource
 import shutil
 import sys
-import threading
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,9 +49,7 @@ def run_form(form: str, text: str, netlist: Path, defaults: dict[str, float], co
     (folder / "ci_sigma.sp").write_text(text)
     deck = ngspice.split_deck(text, f"{BENCH} ({form})")
     point = ngspice.Point(CORNER, *bench.parse_corner(CORNER))
-    stop = threading.Event()
-
-    def part(index: int, ks: list[int]) -> dict[int, dict[str, float]]:
+    def part(index: int, ks: list[int], stop) -> dict[int, dict[str, float]]:
         out = {}
         with ngspice.Worker(point, deck, [netlist], folder / f"worker{index}", defaults, mismatch=True) as worker:
             for k in ks:
@@ -67,17 +64,9 @@ def run_form(form: str, text: str, netlist: Path, defaults: dict[str, float], co
         return out
 
     parts = min(jobs, count)
-    with ThreadPoolExecutor(parts) as pool:
-        futures = [pool.submit(part, j, list(range(j, count, parts))) for j in range(parts)]
-        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [f for f in done if f.exception() is not None]
-        if failed:
-            stop.set()
-            raise failed[0].exception()
-
     found: dict[int, dict[str, float]] = {}
-    for future in futures:
-        found.update(future.result())
+    for out in ngspice.first_failure([partial(part, j, list(range(j, count, parts))) for j in range(parts)], parts):
+        found.update(out)
     if sorted(found) != list(range(count)):
         raise StudyError(f"{form}: samples {sorted(found)}, not 0 to {count - 1}")
     return [found[k] for k in range(count)]

@@ -6,10 +6,9 @@ import hashlib
 import math
 import shutil
 import sys
-import threading
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from datetime import datetime, timezone
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -306,9 +305,7 @@ def monte_carlo(runs: list[Run], bench_text: str, cell_text: str, defaults: dict
         (folder / "sa_ci_cell.spice").write_text(frozen_cell(cell_text, set(run.keep)))
         decks[run.name] = ngspice.split_deck(text, f"{run.name}/ci_sigma.sp")
 
-    stop = threading.Event()
-
-    def chunk(run: Run, index: int, ks: list[int]) -> tuple[str, list[tuple[int, Sample]]]:
+    def chunk(run: Run, index: int, ks: list[int], stop) -> tuple[str, list[tuple[int, Sample]]]:
         folder = WORK / run.name
         out = []
         with ngspice.Worker(point(run.corner), decks[run.name], [folder / "sa_ci_cell.spice"],
@@ -321,29 +318,21 @@ def monte_carlo(runs: list[Run], bench_text: str, cell_text: str, defaults: dict
         print(f"{run.name}: samples {' '.join(str(k) for k, _ in out)} done", file=sys.stderr, flush=True)
         return run.name, out
 
-    with ThreadPoolExecutor(jobs) as pool:
-        futures = [pool.submit(loop_job)]
-        for run in runs:
-            parts = min(jobs, run.count)
-            futures += [pool.submit(chunk, run, j, list(range(j, run.count, parts))) for j in range(parts)]
-        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [f for f in done if f.exception() is not None]
-        if failed:
-            stop.set()
-            for future in futures:
-                future.cancel()
-            raise failed[0].exception()
+    tasks = [lambda stop: loop_job()]
+    for run in runs:
+        parts = min(jobs, run.count)
+        tasks += [partial(chunk, run, j, list(range(j, run.count, parts))) for j in range(parts)]
+    results = ngspice.first_failure(tasks, jobs)
 
     found: dict[str, dict[int, Sample]] = {run.name: {} for run in runs}
-    for future in futures[1:]:
-        name, pairs = future.result()
+    for name, pairs in results[1:]:
         found[name].update(pairs)
     out = {}
     for run in runs:
         if sorted(found[run.name]) != list(range(run.count)):
             raise BreakdownError(f"{run.name}: samples {sorted(found[run.name])}, not 0 to {run.count - 1}")
         out[run.name] = [found[run.name][k] for k in range(run.count)]
-    return out, futures[0].result()
+    return out, results[0]
 
 
 def loop_point(bench_text: str, cell: Path, m_ci: Device, defaults: dict[str, float]) -> dict:

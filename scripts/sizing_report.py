@@ -117,6 +117,7 @@ def passes_report(args) -> int:
          f"{commit[0].lower()}{commit[1:]}, from the studies in {shown} and "
          f"build/sizing/{args.study}.sizes.toml.", "",
          (f"The run: `sizer size --passes {passes['count']} --trials {passes['trials']} --polish {passes['polish']}"
+          + (f" --least-passes {passes['least']}" if passes.get("least", 1) != 1 else "")
           + (f" --around {passes['around']}" if passes.get("around") else "")
           + (f" --only {passes['only']}" if passes.get("only") else "") + "`, "
           if "count" in passes else "The run (its command line was not recorded in the proposal): ")

@@ -10,9 +10,8 @@ import re
 import resource
 import shutil
 import sys
-import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -215,19 +214,9 @@ def children_cpu() -> float:
 def run_tasks(tasks: list, jobs: int) -> dict:
     """Run every task on `jobs` threads, each with its own worker; the first failure stops the
     rest after their current run and is raised."""
-    stop = threading.Event()
-    with ThreadPoolExecutor(jobs) as pool:
-        futures = [pool.submit(task, stop) for task in tasks]
-        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [f for f in done if f.exception() is not None]
-        if failed:
-            stop.set()
-            for future in futures:
-                future.cancel()
-            raise failed[0].exception()
     out = {}
-    for future in futures:
-        out.update(future.result())
+    for found in ngspice.first_failure(tasks, jobs):
+        out.update(found)
     return out
 
 

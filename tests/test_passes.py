@@ -15,7 +15,7 @@ def plan():
     return optimise.make_plan(SPEC, "sa_ci_cell", bench.sizes(ROOT, "sa_ci_cell"), decks)
 
 
-def loop(monkeypatch, tmp_path, figures, count=3):
+def loop(monkeypatch, tmp_path, figures, count=3, least=1):
     """Run passes.run with each pass's (before, after) key figures taken from `figures`."""
     calls = {"starts": [], "sized_on": []}
     p = plan()
@@ -45,7 +45,7 @@ def loop(monkeypatch, tmp_path, figures, count=3):
     monkeypatch.setattr(passes.annotate, "read", lambda path, cell: SimpleNamespace(name=Path(path).stem))
     monkeypatch.setattr(passes, "key_figures", lambda *args: passes.KeyFigures(*next(sequence)))
     results, why = passes.run(SPEC, p, bench.sizes(ROOT, "sa_ci_cell"), tmp_path / "first.spice", count, 2, 0,
-                              "sqlite://", "study", 1, tmp_path, say=lambda line: None)
+                              "sqlite://", "study", 1, tmp_path, say=lambda line: None, least=least)
     return results, why, calls
 
 
@@ -61,7 +61,7 @@ def test_stops_once_the_figures_settle(monkeypatch, tmp_path):
 def test_a_move_just_past_either_limit_runs_on(monkeypatch, tmp_path, after):
     results, why, _ = loop(monkeypatch, tmp_path, [(25.0, 20.0), after], count=1)
     assert not results[0].settled
-    assert why.startswith("stopped after 1 passes, the count")
+    assert why.startswith("stopped after 1 pass, the count")
 
 
 @pytest.mark.parametrize("after", [(25.24, 20.0), (25.0, 20.49), (24.76, 19.51)])
@@ -73,6 +73,25 @@ def test_a_move_just_inside_both_limits_settles(monkeypatch, tmp_path, after):
 def test_stops_at_the_count_and_says_so(monkeypatch, tmp_path):
     results, why, _ = loop(monkeypatch, tmp_path, [(25.0, 20.0), (27.0, 21.0)] * 3, count=3)
     assert len(results) == 3 and why.startswith("stopped after 3 passes, the count")
+
+
+def test_a_settled_pass_before_the_least_runs_on(monkeypatch, tmp_path):
+    # pass 1 settles (0.1 %, 0.1 ns) but the figures may stop the loop only from pass 2 on
+    results, why, calls = loop(monkeypatch, tmp_path, [(25.0, 20.0), (25.025, 20.1)] * 2, least=2)
+    assert results[0].settled and len(results) == 2
+    assert why.startswith("settled after pass 2")
+    assert calls["starts"] == [[], ["pass1 best"]]
+
+
+def test_the_least_settles_at_the_count(monkeypatch, tmp_path):
+    results, why, _ = loop(monkeypatch, tmp_path, [(25.0, 20.0), (25.025, 20.1)] * 2, count=2, least=2)
+    assert len(results) == 2 and why.startswith("settled after pass 2")
+
+
+@pytest.mark.parametrize("least", [0, 4])
+def test_a_least_outside_the_count_fails(tmp_path, least):
+    with pytest.raises(passes.PassError, match="the least must lie from 1 to the count"):
+        passes.run(SPEC, plan(), {}, tmp_path / "x.spice", 3, 1, 0, "sqlite://", "s", 1, tmp_path, least=least)
 
 
 def test_no_pass_fails(tmp_path):

@@ -85,3 +85,10 @@ def test_sizing_without_an_extraction_fails_and_names_it(tmp_path):
     out, _ = run.communicate(timeout=120)
     assert run.returncode == 1, out
     assert "no extracted netlist" in out and "build/signoff/column_adc/netlists/tiny_inverter.spice" in out, out
+
+
+def test_least_passes_without_passes_fails(tmp_path):
+    project = _project(tmp_path)
+    run = _size(project, "--trials", "1", "--no-annotation", "--least-passes", "2")
+    out, _ = run.communicate(timeout=120)
+    assert run.returncode == 1 and "--least-passes 2 without --passes" in out, out

@@ -3,6 +3,7 @@ a second simulation in batch, and the errors that must fail loudly."""
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 import re
+import time
 
 import numpy as np
 import pytest
@@ -208,3 +209,31 @@ def test_parametric_netlist_gives_the_numeric_figures(tmp_path):
         numeric = w.evaluate({}, NAMES)
     assert committed == numeric == back
     assert wider["step_mv"] != committed["step_mv"]
+
+
+def test_first_failure_keeps_the_order_of_the_tasks():
+    def task(value, delay):
+        def run(stop):
+            time.sleep(delay)
+            return value
+        return run
+    assert ngspice.first_failure([task("a", 0.05), task("b", 0.0)], 2) == ["a", "b"]
+
+
+def test_first_failure_raises_and_stops_the_others():
+    seen = []
+
+    def failing(stop):
+        raise ngspice.WorkerError("worker 0: no figures")
+
+    def long(stop):
+        for _ in range(200):
+            if stop.is_set():
+                seen.append("stopped")
+                return "cut"
+            time.sleep(0.01)
+        return "ran out"
+
+    with pytest.raises(ngspice.WorkerError, match="no figures"):
+        ngspice.first_failure([long, failing], 2)
+    assert seen == ["stopped"]

@@ -52,6 +52,8 @@ def main(argv: list[str] | None = None) -> int:
     z.add_argument("--passes", type=int, default=0,
                    help="layout-aware passes: size, lay out, extract, annotate again, until the figures "
                         "settle or N passes (default: one sizing, no layout)")
+    z.add_argument("--least-passes", type=int, default=1, metavar="N",
+                   help="with --passes: the figures may stop the passes only from pass N on (default 1)")
     z.add_argument("--banks", action="store_true",
                    help="run the bias banks of the sampled decks as signoff does, not frozen")
     z.add_argument("--around", type=float, default=0.0,
@@ -162,6 +164,8 @@ def run_size_command(args) -> int:
             extraction = Path(args.extraction) if args.extraction else annotate.default_extraction(root, args.cell)
         elif args.extraction or args.passes:
             raise optimise.OptimiseError("--no-annotation leaves no extraction for --extraction or --passes")
+        if args.least_passes != 1 and not args.passes:
+            raise optimise.OptimiseError(f"--least-passes {args.least_passes} without --passes")
         benches = {row.bench for row in plan.rows}
         frozen = () if args.banks else tuple(b for b in optimise.FROZEN if b in benches)
         max_step = {} if args.deck_step else {b: s for b, s in optimise.MAX_STEP.items() if b in benches}
@@ -213,11 +217,12 @@ def run_passes(args, spec, plan, committed, extraction, polish, storage, study, 
     root = spec.root
     results, why = passes.run(spec, plan, committed, extraction, args.passes, args.trials, polish, storage, study,
                               seed, root / "build" / "passes" / study, args.jobs or None,
-                              args.mismatch_workers or None, frozen, max_step, width)
+                              args.mismatch_workers or None, frozen, max_step, width, least=args.least_passes)
     print(why)
     last = results[-1]
     outcome = optimise.Outcome(last.best, last.best_trial, last.rows, last.trials, last.states, 0)
-    notes = ["[passes]", f"count = {args.passes}", f"trials = {args.trials}", f"polish = {polish}",
+    notes = ["[passes]", f"count = {args.passes}", f"least = {args.least_passes}", f"trials = {args.trials}",
+             f"polish = {polish}",
              f"around = {args.around}", f'only = "{args.only}"',
              f'stopped = "{why}"']
     for r in results:

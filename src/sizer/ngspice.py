@@ -13,7 +13,7 @@ import re
 import subprocess
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,6 +27,22 @@ GUARD_S = 1800.0
 
 class WorkerError(Exception):
     pass
+
+
+def first_failure(tasks: list, jobs: int) -> list:
+    """Run each task(stop) on `jobs` threads and return their results in order. The first
+    failure sets `stop`, so that the others end after their current run, and is raised."""
+    stop = threading.Event()
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = [pool.submit(task, stop) for task in tasks]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [f for f in done if f.exception() is not None]
+        if failed:
+            stop.set()
+            for future in futures:
+                future.cancel()
+            raise failed[0].exception()
+    return [future.result() for future in futures]
 
 
 @dataclass(frozen=True)

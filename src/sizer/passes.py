@@ -183,11 +183,13 @@ def cell_sizes(plan: optimise.Plan, committed: dict[str, float], candidate: dict
 def run(spec: Spec, plan: optimise.Plan, committed: dict[str, float], first: Path, count: int, trials: int,
         polish: int, storage: str, study: str, seed: int, folder: Path, jobs: int | None = None,
         mismatch_workers: int | None = None, frozen: tuple[str, ...] = (), max_step: dict[str, str] | None = None,
-        width=None, say=print) -> tuple[list[PassResult], str]:
-    """Up to `count` passes, the first on the annotation of `first`. Returns the passes and why
-    they stopped."""
+        width=None, say=print, least: int = 1) -> tuple[list[PassResult], str]:
+    """Up to `count` passes, the first on the annotation of `first`; the figures may stop the
+    loop only from pass `least` on. Returns the passes and why they stopped."""
     if count < 1:
         raise PassError(f"{count} passes: at least one")
+    if not 1 <= least <= count:
+        raise PassError(f"at least {least} passes of {count}: the least must lie from 1 to the count")
     folder = Path(folder)
     results: list[PassResult] = []
     extraction = Path(first)
@@ -223,11 +225,11 @@ def run(spec: Spec, plan: optimise.Plan, committed: dict[str, float], first: Pat
         say(f"pass {number}: best trial {outcome.best_trial}; step at {TYPICAL} {before.step_mv:.3f} -> "
             f"{after.step_mv:.3f} mV ({result.step_move:.2%}), longest charge at {SLOW} {before.charge_ns:.2f} -> "
             f"{after.charge_ns:.2f} ns on its own extraction {new.name}")
-        if result.settled:
+        if result.settled and number >= least:
             return results, (f"settled after pass {number}: the step moved {result.step_move:.2%} "
                              f"(< {STEP_MOVE:.0%}) and the charge {result.charge_move_ns:.2f} ns "
                              f"(< {CHARGE_MOVE_NS} ns)")
         extraction = laid
     last = results[-1]
-    return results, (f"stopped after {count} passes, the count: the last moved the step {last.step_move:.2%} "
+    return results, (f"stopped after {count} pass{'' if count == 1 else 'es'}, the count: the last moved the step {last.step_move:.2%} "
                      f"and the charge {last.charge_move_ns:.2f} ns")

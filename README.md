@@ -91,7 +91,9 @@ sizes the bare schematic. `sizer bench NAME --netlist annotated` runs any deck t
 its best candidate in a scratch copy of the project (build/passes/STUDY/passN/layout), extracts
 it with `signoff extract`, and runs the candidate again on that new annotation at tt_27C_1v80 and
 ss_85C_1v62. The passes stop when the step at tt and the longest charge time at ss_85C_1v62
-move less than 1 % and 0.5 ns, or after N passes, and the run says which. Each pass is its own
+move less than 1 % and 0.5 ns, or after N passes, and the run says which. `--least-passes M`
+lets the figures stop the loop only from pass M on, so that a pass sizes again on its
+predecessor's layout even where that layout moved the figures little. Each pass is its own
 study (STUDY_passK), whose first trials are the committed sizes and the previous pass's best.
 
 Near a working point most of the full ranges do not work, so two options narrow the search:
