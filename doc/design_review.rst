@@ -434,10 +434,13 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - medium
      - The project row ci_charge_time holds the charge of every step under 30 ns at every
        corner, so 5 ns of the phase stay free for the mismatch tail (R16). The extracted
-       committed cell charges in 24.87 ns at worst (signoff run of CI at 8426125). On the schematic the row
-       does not foresee the extraction's slower charge, which W15 covers.
-     - Row ci_charge_time
-     - partly
+       committed cell charges in 24.87 ns at worst (signoff run of CI at 8426125). The optimiser
+       now judges the row on the schematic annotated from the last extraction, which gives the
+       extracted cell's longest charge at ss_85C_1v62 to the printed 0.01 ns at the committed
+       sizes (runs/annotation_check.md).
+     - Row ci_charge_time; tests/test_annotate.py (annotated against extracted within 1 ns, and
+       the gap without the annotation)
+     - covered
    * - W20 a sizing candidate is neither on the grid nor held to the trim
      - The optimiser proposes sizes such as mci_w 0.437265 um, which the layout needs on the
        0.005 um grid (the extracted check rounded them to 0.01 um). No row bounds the step
