@@ -1,17 +1,17 @@
 * ci_sigma: sa_ci_cell alone under mismatch, 4 CI steps from V_top = V_ref + 0.8 V
 
 .param vref = 0.70
-.param vlsbc = 0.205
-.param vxt = 0.35
-.param ibn = 3u
-.param ibias = 0.3u
+.param vlsbc = 0.2086
+.param vxt = 0.3622
+.param ibn = 2.843u
+.param ibias = 0.2939u
 .param cap_ct = 14
-.param cap_cci = 2.8
+.param cap_cci = 2.7
 * replicas of M_ci, N1 and M_cas in the bias generator (the sizes file's)
-.param rep_ci_w = 0.42
-.param rep_ci_l = 4
+.param rep_ci_w = 0.43
+.param rep_ci_l = 3.94
 .param rep_n_w = 1
-.param rep_n_l = 2
+.param rep_n_l = 1.87
 .param rep_cas_w = 1
 .param rep_cas_l = 0.5
 

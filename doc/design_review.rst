@@ -390,11 +390,16 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        and charge, schematic) to 34.4 ns (charge alone, extracted)
        (runs/sizing-2026-12-22-extracted.md).
      - high
-     - Layout-aware sizing (the plan's section 3.6): read the node capacitances of the last
-       extraction and add them as fixed capacitors in the next pass. Until then the committed
-       sizes change only after signoff on the extracted layout, and they have not changed.
-     - runs/sizing-2026-12-22.md and runs/sizing-2026-12-22-extracted.md
-     - listed miss
+     - Layout-aware sizing: the optimiser sizes the schematic annotated with the wiring and
+       diffusion of the last extraction, in passes of size, layout and extraction. The twopass
+       run's best (pass 2, trial 51) kept its figures on its own extraction (step 24.933 to
+       24.932 mV at tt, charge 24.17 ns at ss_85C_1v62 on both) and passed signoff on its
+       layout with least margin +0.192 against the optimiser's +0.194; the committed sizes
+       took it. The sigma rows still differ between the two, by their draws (W24).
+     - tests/test_annotate.py; runs/annotation_check.md; runs/sizing-2026-12-22-layout-two-pass.md
+       and runs/candidate-signoff-2026-12-22.md; the earlier runs/sizing-2026-12-22.md and
+       runs/sizing-2026-12-22-extracted.md
+     - covered
    * - W16 the layout script does not grow the cell for every row
      - Found while checking the width estimate against Magic: the comparator row collides for
        p1_l above 0.96 um, the N row for n1_l above 3.18 um, the charge path for mci_l + mcas_l
@@ -434,9 +439,9 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - medium
      - The project row ci_charge_time holds the charge of every step under 30 ns at every
        corner, so 5 ns of the phase stay free for the mismatch tail (R16). The extracted
-       committed cell charges in 24.87 ns at worst (signoff run of CI at 8426125). The optimiser
+       first cut charged in 24.87 ns at worst (signoff run of CI at 8426125). The optimiser
        now judges the row on the schematic annotated from the last extraction, which gives the
-       extracted cell's longest charge at ss_85C_1v62 to the printed 0.01 ns at the committed
+       extracted cell's longest charge at ss_85C_1v62 to the printed 0.01 ns at the first cut's
        sizes (runs/annotation_check.md).
      - Row ci_charge_time; tests/test_annotate.py (annotated against extracted within 1 ns, and
        the gap without the annotation)
@@ -487,4 +492,27 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - None yet; the report stands as the record of that commit.
      - Found by running the script
      - listed miss
-
+   * - W24 the optimiser's sigma and signoff's sigma come from different draws
+     - The optimiser draws its 40 samples on the annotated schematic, signoff on the extracted
+       netlist with its own seeds. The focus run's best read 0.597 % in the optimiser, 0.691 %
+       (frozen) and 0.709 % (banks) by the sizer's draws on its extracted netlist, and 0.869 % at
+       signoff, where the committed cell reads 0.714 %; signoff's figure made it the worse
+       candidate (runs/candidate-signoff-focus.md, runs/frozen_banks-focus.md).
+     - medium
+     - None yet. The adoption rule judges signoff's own figures, so no candidate is taken on the
+       optimiser's sigma. Listing the annotated devices in the extraction's order (W22) would
+       align the optimiser with the sizer's extracted draws but not with signoff's; more
+       samples, or a margin that allows for the 11 % of a 40-sample sigma, would rank better.
+     - doc/design.md section 4.3 (the table of the three draws)
+     - listed miss
+   * - W25 a sample of the optimiser's ci_sigma form aborts where signoff's deck runs
+     - Found by the sizing report of the twopass run: on the annotation of its own layout, the
+       best candidate's ci_sigma sample 23 at tt_27C_1v80 stopped with "tran simulation(s)
+       aborted" in the optimiser's form (frozen banks, 0.5 ns, annotated schematic), while
+       signoff ran all 40 samples of the deck as it stands on the extracted layout.
+     - low
+     - None yet; the cause (the frozen replicas, the longer step or the annotation) is not
+       known. The optimiser counts such a candidate as rejected, so a good candidate can be
+       lost, never a bad one taken.
+     - runs/sizing-2026-12-22-layout-two-pass.md
+     - listed miss

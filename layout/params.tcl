@@ -7,12 +7,12 @@ set sa_ci_cell(lgn_w) 0.42
 set sa_ci_cell(lgp_w) 0.84
 set sa_ci_cell(mcas_l) 0.5
 set sa_ci_cell(mcas_w) 1
-set sa_ci_cell(mci_l) 4
-set sa_ci_cell(mci_w) 0.42
-set sa_ci_cell(n1_l) 2
+set sa_ci_cell(mci_l) 3.94
+set sa_ci_cell(mci_w) 0.43
+set sa_ci_cell(n1_l) 1.87
 set sa_ci_cell(n1_w) 1
 set sa_ci_cell(n2_l) 2
-set sa_ci_cell(n2_w) 2
+set sa_ci_cell(n2_w) 2.01
 set sa_ci_cell(p1_l) 0.5
 set sa_ci_cell(p1_w) 0.84
 set sa_ci_cell(p2_l) 0.5

@@ -5,7 +5,7 @@
 * charge path
 XMCAS VTOP VCAS X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 XSW1 X TCI Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMCI Y VBIAS VCI VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4
+XMCI Y VBIAS VCI VSS sky130_fd_pr__nfet_01v8 w=0.43 l=3.94
 XSW2 VCI CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * CI comparator input network and C_az (top plate first)
 XSL AZL CLKB VLSBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -13,11 +13,11 @@ XSC AZL CLKD VCI VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCAZ AZR AZL sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * stage 1, auto-zeroed by SAZ while CLK_CI is low
 XP1 O1 AZR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
-XN1 O1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+XN1 O1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.87
 XSAZ O1 CLKB AZR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * stage 2
 XP2 TASY O1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
-XN2 TASY VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+XN2 TASY VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.01 l=2
 * clock inverters: CLKB = !CLK_CI, CLKD = CLK_CI delayed
 XI1P CLKB CLK_CI VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XI1N CLKB CLK_CI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

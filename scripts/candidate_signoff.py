@@ -13,7 +13,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(HERE / "src"))
 
-from sizer import aggregate, bench, passes, reports, samples, sim, spec as specfile  # noqa: E402
+from sizer import aggregate, bench, optimise, passes, reports, samples, sim, spec as specfile  # noqa: E402
 
 CELL = "sa_ci_cell"
 DECKS = ("ci_steps", "ci_sigma")
@@ -32,10 +32,16 @@ def proposal(path: Path) -> tuple[dict[str, float], dict[str, float], str]:
     return dict(data[CELL]), dict(data["bench"]), where
 
 
+def describe(source: str) -> str:
+    if source == "committed":
+        return "the committed sizes and decks"
+    return f"{source} ({proposal(Path(source))[2]})"
+
+
 def prepare(label: str, source: str, folder: Path) -> tuple[Path, str]:
     tree = passes.scratch_tree(HERE, folder / "tree")
     if source == "committed":
-        return tree, "the committed sizes and decks"
+        return tree, describe(source)
     sizes, deck_values, where = proposal(Path(source))
     passes.set_sizes(tree / "sizing" / "column_adc.sizes.toml", CELL, sizes)
     replicas = {replica: sizes[size] for replica, size in bench.REPLICAS.items()}
@@ -66,11 +72,16 @@ def check_states(report: dict) -> dict[str, str]:
     return out
 
 
+def cell_rows(spec) -> list:
+    """The cell's project rows and the optimiser's budget row of its VDDA current."""
+    return [*(r for r in spec.rows if r.cell == CELL), optimise.budget_row(spec, CELL)]
+
+
 def row_results(spec, tree: Path) -> dict[str, aggregate.Worst]:
     """Worst case of every row of the cell, from signoff's run logs."""
     run = tree / "build" / "signoff" / "column_adc" / "spec"
     out = {}
-    for row in (r for r in spec.rows if r.cell == CELL):
+    for row in cell_rows(spec):
         try:
             out[row.name] = _row(spec, row, run)
         except sim.SimError as e:
@@ -115,9 +126,11 @@ def main() -> int:
     ap.add_argument("--candidate", action="append", required=True, metavar="LABEL=PROPOSAL",
                     help="a sizes proposal of `sizer size`, or LABEL=committed; the first is the reference")
     ap.add_argument("--out", required=True)
+    ap.add_argument("--logs-only", action="store_true",
+                    help="read the rows again from the scratch trees that an earlier run left, without running signoff")
     args = ap.parse_args()
     spec = specfile.load(HERE / "spec" / "column_adc.toml")
-    binding = {r.name for r in spec.rows if r.cell == CELL and not r.stretch}
+    binding = {r.name for r in cell_rows(spec) if not r.stretch}
 
     results = {}
     for item in args.candidate:
@@ -125,10 +138,17 @@ def main() -> int:
         if not label or not source:
             raise SystemExit(f"--candidate {item}: LABEL=PROPOSAL")
         folder = HERE / "build" / "candidate" / label
-        tree, where = prepare(label, source, folder)
-        log = folder / "signoff.log"
-        log.write_text("")
-        report = signoff(tree, log)
+        if args.logs_only:
+            tree, where = folder / "tree", describe(source)
+            report_path = tree / "build" / "signoff" / "column_adc" / "report.json"
+            if not report_path.is_file():
+                raise SystemExit(f"--logs-only: no {report_path}; run without it first")
+            report = json.loads(report_path.read_text())
+        else:
+            tree, where = prepare(label, source, folder)
+            log = folder / "signoff.log"
+            log.write_text("")
+            report = signoff(tree, log)
         rows = row_results(spec, tree)
         least = min((w for n, w in rows.items() if n in binding), key=lambda w: w.margin)
         results[label] = (where, check_states(report), rows, least, report["figures"].get(f"{CELL}.area_um2"))
@@ -142,16 +162,18 @@ def main() -> int:
         L.append(f"- {label}: {results[label][0]}")
     L += ["", "Each was laid out in a scratch copy of the project (build/candidate/LABEL/tree) with its sizes in "
           "the sizes file and its bench values and replica sizes in both cell decks, then `make netlists layout` "
-          "and `signoff run signoff/column_adc.toml --only drc,lvs,pex,spec` ran there. The rows below are "
-          f"recomputed from signoff's run logs with the sizer's aggregation; margins are normalised as the "
-          "optimiser takes them.", "",
+          "and `signoff run signoff/column_adc.toml --only drc,lvs,pex,spec` ran there"
+          + (" (in an earlier run of this script; this one read its trees again)" if args.logs_only else "")
+          + ". The rows below are recomputed from signoff's run logs with the sizer's aggregation; margins are "
+          "normalised as the optimiser takes them. ci_cell_current is the optimiser's budget row, "
+          "read from the ia_ua of signoff's ci_steps runs.", "",
           "| check | " + " | ".join(labels) + " |", "|---|" + "---|" * len(labels)]
     for name in CHECKS:
         L.append(f"| {name} | " + " | ".join(results[n][1][name] for n in labels) + " |")
     L.append("| area (um2) | " + " | ".join(f"{results[n][4]:.2f}" if results[n][4] else "-" for n in labels) + " |")
     L += ["", "| row | limit | " + " | ".join(f"{n}: worst (corner), margin" for n in labels) + " |",
           "|---|---|" + "---|" * len(labels)]
-    for row in (r for r in spec.rows if r.cell == CELL):
+    for row in cell_rows(spec):
         limit = " ".join(f"{k} {v:g}" for k, v in (("min", row.min), ("max", row.max)) if v is not None)
         limit += f" {row.unit or ''}" + (" (stretch)" if row.stretch else "")
         cells = [_shown(results[n][2][row.name]) for n in labels]

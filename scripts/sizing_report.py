@@ -44,17 +44,20 @@ def corner_lines(verdicts: dict[str, optimise.Verdict], corners: list[str]) -> l
         cells = []
         for f in SHOWN[:-1]:
             for n in names:
-                got = verdicts[n].figures[("ci_steps", c)][f]
-                cells.append(_value(max(got)))
+                got = verdicts[n].figures.get(("ci_steps", c), {}).get(f)
+                cells.append(_value(max(got)) if got else "not run")
         lines.append(f"| {c} | " + " | ".join(cells) + " |")
     return lines
 
 
 def sample_lines(verdicts: dict[str, optimise.Verdict]) -> list[str]:
     lines = ["| corner | candidate | samples | step mean (mV) | sigma (mV) | sigma/mean |", "|---|---|---|---|---|---|"]
-    for (b, c) in sorted(next(iter(verdicts.values())).samples):
+    for (b, c) in sorted({key for v in verdicts.values() for key in v.samples}):
         for n, v in verdicts.items():
-            drawn = v.samples[(b, c)]
+            drawn = v.samples.get((b, c), {})
+            if len(drawn) < 2:
+                lines.append(f"| {c} | {n} | {len(drawn)} | not run | | |")
+                continue
             s = samples.summary([drawn[k]["step_mv"][0] for k in sorted(drawn)])
             lines.append(f"| {c} | {n} | {s.count} | {s.mean:.4f} | {s.sigma:.4f} | {100 * s.relative:.3f} % |")
     return lines
@@ -69,8 +72,8 @@ def row_lines(plan, verdicts: dict[str, optimise.Verdict]) -> list[str]:
         limit += " (stretch)" if row.stretch else ""
         cells = []
         for n in names:
-            w = verdicts[n].worst[row.name]
-            cells.append(f"{w.value:.4g} ({w.corner}), {w.margin:+.3f}")
+            w = verdicts[n].worst.get(row.name)
+            cells.append(f"{w.value:.4g} ({w.corner}), {w.margin:+.3f}" if w else f"not run ({verdicts[n].state})")
         lines.append(f"| {row.name} | {limit} {row.unit or ''} | " + " | ".join(cells) + " |")
     return lines
 
@@ -191,6 +194,8 @@ def passes_report(args) -> int:
           *[f"| {v.name} | {plan.start[v.name]:.4g} | {candidate[v.name]:.4g} |" for v in plan.variables], "",
           f"Estimated layout width: committed {width({}):.2f} um, best "
           f"{width({k: candidate[k] for k in candidate if k in committed}):.2f} um.", "",
+          *[f"On the {label} annotation the candidate was {v.state}" + (f": {v.reason}." if v.reason else ".")
+            for label, v in verdicts.items()], "",
           *row_lines(plan, verdicts), "",
           "Per corner (the worst value over the steps where a figure is printed once a step):", "",
           *corner_lines(verdicts, [c for _, c in plan.corner_jobs()]), "",

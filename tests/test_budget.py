@@ -72,7 +72,7 @@ def test_missing_or_garbled_budget_entry_fails(real, key):
 
 def test_committed_mismatch_terms(real):
     point, terms = budget.committed_mismatch(real, ROOT)
-    assert point.i_ci == pytest.approx(0.3e-6) and point.v_lsbc == pytest.approx(0.205)
+    assert point.i_ci == pytest.approx(0.2939e-6) and point.v_lsbc == pytest.approx(0.2086)
     # weak inversion: gm/I_D = 1 / (n U_T), about 30 /V at 27 C
     assert point.gm_id_mci == pytest.approx(1 / (1.3 * 0.025865), rel=1e-3)
     assert max(terms, key=terms.get) == "M_ci through V_os"

@@ -1,6 +1,7 @@
 """The optimiser's acceptance rule, pruning, order and seeds, on a stub that serves fixed figures
 in place of ngspice."""
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -320,9 +321,9 @@ def test_workers_give_a_candidate_the_figures_of_a_batch_run(tmp_path):
         cell = tmp_path / "sa_ci_cell.spice"
         cell.write_text(text)
         deck = (ROOT / "benches" / "ci_steps.sp").read_text()
-        for old, new in ((".param rep_ci_w = 0.42", ".param rep_ci_w = 0.6"), (".param rep_n_l = 2", ".param rep_n_l = 2.5"),
-                         (".param ibias = 0.3u", ".param ibias = 0.4u"), (".param vlsbc = 0.205", ".param vlsbc = 0.22")):
-            deck = bench.replace_once(deck, old + "\n", new + "\n")
+        for name, value in (("rep_ci_w", "0.6"), ("rep_n_l", "2.5"), ("ibias", "0.4u"), ("vlsbc", "0.22")):
+            deck, n = re.subn(rf"^\.param {name} = .*$", f".param {name} = {value}", deck, count=1, flags=re.M)
+            assert n == 1, name
         return sim.parse_figures(sim.run(sim.assemble(deck, [cell], *bench.parse_corner(TT)), tmp_path / "batch"), names)
 
     with ThreadPoolExecutor(2) as pool:
@@ -377,9 +378,11 @@ def test_narrowed_ranges_sit_around_the_start_inside_the_full_range():
     p = plan()
     near = optimise.narrowed(p, 0.1)
     ranges = {v.name: (v.low, v.high) for v in near.variables}
-    assert ranges["mci_l"] == pytest.approx((4 / 1.1, 4 * 1.1))          # log
-    assert ranges["vlsbc"] == pytest.approx((0.1845, 0.2255))            # linear
-    assert ranges["mci_w"] == pytest.approx((0.42, 0.462))               # clipped at the full range's low end
+    start = p.start
+    assert ranges["mci_l"] == pytest.approx((start["mci_l"] / 1.1, start["mci_l"] * 1.1))       # log
+    assert ranges["vlsbc"] == pytest.approx((start["vlsbc"] * 0.9, start["vlsbc"] * 1.1))       # linear
+    assert start["mci_w"] / 1.1 < 0.42
+    assert ranges["mci_w"] == pytest.approx((0.42, start["mci_w"] * 1.1))   # clipped at the full range's low end
     assert near.start == p.start and near.rows == p.rows
 
 
@@ -397,7 +400,8 @@ def test_a_range_narrower_than_the_grid_fails():
 def test_only_keeps_the_named_variables_and_their_start():
     p = optimise.only(plan(), ["ibias", "mci_l"])
     assert [v.name for v in p.variables] == ["mci_l", "ibias"]
-    assert p.start == {"mci_l": 4.0, "ibias": 3e-7}
+    assert p.start == {"mci_l": plan().start["mci_l"], "ibias": plan().start["ibias"]}
+    assert p.start["mci_l"] == 3.94 and p.start["ibias"] == pytest.approx(0.2939e-6)
 
 
 @pytest.mark.parametrize("names", [[], ["nokit_w"]])

@@ -74,7 +74,7 @@ def test_build_writes_header_and_numbers(tmp_path):
     assert not any("{" in l for l in body)
     params = (dst / "layout" / "params.tcl").read_text()
     assert params.startswith("# Generated file")
-    assert "set sa_ci_cell(mci_l) 4" in params
+    assert "set sa_ci_cell(mci_l) 3.94" in params
     assert len(written) == 2
 
 
@@ -192,11 +192,20 @@ def test_build_leaves_templates_alone(tmp_path, file_hashes):
     assert file_hashes(dst / "templates") == before
 
 
+def _mci_w(line: str):
+    """The sizes file with its mci_w line, whatever its value, replaced by `line`."""
+    def change(text: str) -> str:
+        text, n = re.subn(r"^mci_w = [0-9.]+", line, text, count=1, flags=re.M)
+        assert n == 1, "no mci_w line"
+        return text
+    return change
+
+
 @pytest.mark.parametrize("change, match", [
-    (lambda text: text.replace("mci_w = 0.42", 'mci_w = "0.42u"'), "mci_w = '0.42u' is not a number"),
-    (lambda text: text.replace("mci_w = 0.42", "mci_w = -0.42"), "not a finite positive size"),
+    (_mci_w('mci_w = "0.42u"'), "mci_w = '0.42u' is not a number"),
+    (_mci_w("mci_w = -0.42"), "not a finite positive size"),
     (lambda text: text.replace("[sa_ci_cell]", "[sa_ci_cell"), "not TOML"),
-    (lambda text: text.replace("mci_w = 0.42", "mci_width = 0.42"), "parameter 'mci_w' has no value"),
+    (_mci_w("mci_width = 0.42"), "parameter 'mci_w' has no value"),
     (lambda text: text + "extra_w = 1.0\n", "extra_w"),
 ])
 def test_bad_sizes_fail_for_parametric(tmp_path, change, match):
@@ -243,12 +252,16 @@ def _cell_deck(deck: Path, netlist: Path) -> Path:
     return deck
 
 
+COMMITTED_MCI_W = netlists.read_sizes(ROOT / "sizing" / "column_adc.sizes.toml")["sa_ci_cell"]["mci_w"]
+
+
 def test_alterparam_moves_a_size(tmp_path):
     dst = _copy(tmp_path)
     [parametric] = netlists.write_parametric(dst, ["sa_ci_cell"])
     measure = ["op", "let itop = -i(vtop)", "print itop"]
     out = _pipe(_cell_deck(tmp_path / "parametric.sp", parametric),
-                measure + ["alterparam mci_w=0.84", "reset"] + measure + ["alterparam mci_w=0.42", "reset"] + measure)
+                measure + ["alterparam mci_w=0.84", "reset"] + measure
+                + [f"alterparam mci_w={COMMITTED_MCI_W}", "reset"] + measure)
     first, wide, back = sim.parse_figures(out, ["itop"])["itop"]
     assert first > 1e-8
     assert wide > 1.3 * first

@@ -18,20 +18,20 @@ The charge path runs from VTOP through M_cas (gate VCAS) to X, through SW1 (gate
 through M_ci (gate VBIAS) to VCI. SW1 sits behind the cascode, so its charge does not follow
 V_top. C_az's left plate AZL takes VLSBC in the reset phase and VCI in the CI phase. Stage 1 of
 the CI comparator (P1, N1) is auto-zeroed through SAZ in every reset phase. Stage 2 (P2, N2) is
-skewed low, with N2 twice N1, so that TASY rests low and rises when VCI passes VLSBC.
+skewed low, with N2 about twice N1 in W/L, so that TASY rests low and rises when VCI passes VLSBC.
 
 | device | W/L (um) | role |
 |---|---|---|
 | M_cas (XMCAS) | 1/0.5 | cascode, gate VCAS; drain VTOP, source X |
 | SW1 (XSW1) | 0.42/0.15 | X to Y, gate TCI; behind the cascode |
-| M_ci (XMCI) | 0.42/4 | charging device, gate VBIAS; drain Y, source VCI |
+| M_ci (XMCI) | 0.43/3.94 | charging device, gate VBIAS; drain Y, source VCI |
 | SW2 (XSW2) | 0.42/0.15 | resets VCI to VSS while CLK_CI is low |
 | SL (XSL) | 0.42/0.15 | C_az left plate AZL to VLSBC while CLK_CI is low |
 | SC (XSC) | 0.42/0.15 | AZL to VCI while CLKD (CLK_CI delayed) is high |
 | C_az (XCAZ) | MIM 5.5 x 5.5 | 63.8 fF; top plate on AZR (the high-impedance side) |
-| P1, N1 | 0.84/0.5, 1/2 | stage 1: PMOS input, sink on VBN (3 uA) |
+| P1, N1 | 0.84/0.5, 1/1.87 | stage 1: PMOS input, sink on VBN (2.84 uA) |
 | SAZ (XSAZ) | 0.42/0.15 | stage 1 auto-zero, AZR to O1, while CLK_CI is low |
-| P2, N2 | 0.84/0.5, 2/2 | stage 2; N2 twice N1, so TASY rests low |
+| P2, N2 | 0.84/0.5, 2.01/2 | stage 2; N2 1.88 times N1 in W/L, so TASY rests low |
 | logic | 0.42/0.15 N, 0.84/0.15 P | two inverters (CLKB, CLKD), three NOR2 (the T_ci latch) |
 
 The T_ci latch: F = CLK_CI and (TASY or F); TCI = CLK_CI and not F. CLK_CI's rise sets TCI
@@ -39,9 +39,15 @@ The T_ci latch: F = CLK_CI and (TASY or F); TCI = CLK_CI and not F. CLK_CI's ris
 TCI are held low, so SW1 is never on while SW2 resets V_ci. F holds TCI low after TASY fires,
 so a kick on V_ci cannot reopen the charge path within one step.
 
-The bench levels that are design choices: V_ref = 0.70 V, V_lsbc = 205 mV, I_ci = 0.3 uA at
-V_ci = V_lsbc, the sinks' 3 uA (N1) and 6 uA (N2), VXT = 0.35 V, C_ci a 2.8 x 2.8 um MIM (17.4 fF)
-and C_T a 14 x 14 um MIM (400 fF).
+The bench levels that are design choices: V_ref = 0.70 V, V_lsbc = 208.6 mV, I_ci = 0.2939 uA at
+V_ci = V_lsbc, the sinks' 2.843 uA (N1) and about 5.3 uA (N2, by the W/L ratio), VXT = 0.3622 V,
+C_ci a 2.7 x 2.7 um MIM (16.2 fF) and C_T a 14 x 14 um MIM (400 fF).
+
+M_ci, N1, N2 and these levels come from the layout-aware sizing run of study twopass
+(section 4.3). The first cut had M_ci 0.42/4 um, N1 1/2 um, N2 2/2 um, V_lsbc = 205 mV,
+I_ci = 0.3 uA, 3 uA in N1, VXT = 0.35 V and C_ci 2.8 x 2.8 um; the reasoning below was written
+for it and holds for the small moves of the run. The deck levels are the run's values rounded to
+four digits.
 
 ### 1.2 Reasoning
 - Step: Q_ci / C_T with Q_ci = C_ci,node (V_lsbc + V_os). M_ci's channel is now a large part of
@@ -137,7 +143,21 @@ default tolerances) was off by up to 32 uV, and read the 32-step spread at ff_85
 carry the older error.
 
 ### 1.5 Figures after extraction
-signoff extracts the drawn cell and runs both decks on it (runs/signoff-2026-12-22-row3.md).
+At the present sizes, signoff's rows on the extracted cell in a scratch copy of the project, at the
+run's unrounded levels (runs/candidate-signoff-2026-12-22.md):
+
+| row | value | where | limit |
+|---|---|---|---|
+| ci_step_spread (LSB) | 0.1645 | ss_85C_1v98, worst | 0.30 |
+| ci_step_span, V_top after 34 steps below V_ref (mV) | 8.02 | ff_0C_1v98, least | at least 0 |
+| ci_step_trim, mean step (mV) | 23.77 | ff_0C_1v98, nearest a limit | 23.425 to 26.575 |
+| ci_step_time (ns) | 27.98 | ss_85C_1v62, worst | 50 |
+| ci_charge_time (ns) | 24.23 | ss_85C_1v62, worst | 30 |
+| ci_step_sigma, 40 samples | 0.724 % | tt_27C_1v80 | 1 % (cell share 0.5 %, stretch) |
+| ci_step_sigma_slow, 40 samples | 0.688 % | ss_85C_1v62 | 1 % |
+| VDDA current (uA) | 6.29 | ff_0C_1v98, worst | 8 (cell share) |
+
+The first cut's figures, from the signoff run of runs/signoff-2026-12-22-row3.md:
 
 | figure | value | where | limit |
 |---|---|---|---|
@@ -362,7 +382,7 @@ DRC and LVS, but at 12 of 21 corners and in every sample at ss_85C_1v62 the char
 35 ns CI phase, so the runs are void. The candidate bought its current margin with a smaller
 I_ci and a larger C_ci, and the schematic does not show how much slower the wired V_ci node is.
 The row ci_charge_time now holds the charge under 30 ns at every corner (W19). The extracted
-committed cell charges in 24.87 ns at worst (signoff run of CI at 8426125). The layout-aware pass of the extracted
+first cut, committed then, charged in 24.87 ns at worst (signoff run of CI at 8426125). The layout-aware pass of the extracted
 node capacitances (W15) should come before the next run, because on the schematic trial 35 would
 have met that row too (28.5 ns at ss_85C_1v62, by `sizer bench ci_steps` with its values).
 
@@ -378,7 +398,7 @@ model, gate, body and the pair of drain and source nets. A required node without
 (VTOP, VCI, X, Y, AZL, AZR, TCI), an unparsed line, a net that the schematic lacks, or a device
 without exactly one twin is an error naming the file.
 
-Both parts are needed. On the committed cell at tt_27C_1v80 the bare schematic steps 13.2 % short
+Both parts are needed. On the first cut at tt_27C_1v80 the bare schematic steps 13.2 % short
 of the extracted cell and charges 6.7 ns faster (runs/annotation_check.md). The wiring alone
 leaves the step 4.1 % short and the diffusion alone 8.8 %. The largest wiring loads are on AZL
 (6.9 fF, C_az's bottom plate, which SC joins to V_ci in the CI phase), AZR (5.2 fF), TCI (4.3 fF)
@@ -400,7 +420,7 @@ candidate runs, so the candidate scored is the one drawn (design review W20).
 The row ci_step_trim now bounds the step from both sides. It holds the mean step of ci_steps at
 every corner within seven trim steps of 25 mV (23.425 to 26.575 mV, one trim step being 0.9 % of
 the coarse step), so that the 4-bit V_lsbc trim can reach 32 fine codes from code 8. Its margin is
-taken over half the window. The committed cell meets it at 26.29 mV (ss_85C_1v62) and 23.96 mV
+taken over half the window. The first cut met it at 26.29 mV (ss_85C_1v62) and 23.96 mV
 (ff_0C_1v98) on the extracted netlist, so the spread of the step over the corners, 2.3 mV of the
 3.15 mV window, limits its margin to about 0.26 wherever the window is centred. The row
 ci_step_span has a limit of 0, so its margin is taken in coarse steps of 25 mV, from the spec
@@ -430,7 +450,62 @@ differences are a thousand times smaller than any margin it ranks by.
 
 The schematic lists its devices in another order than the extracted netlist, and mismatch is
 drawn in netlist order. The annotated schematic therefore draws another 40 samples than the
-extracted cell for the same seeds. At the committed sizes the annotated and frozen form reads
+extracted cell for the same seeds. At the first cut's sizes the annotated and frozen form reads
 0.602 % at tt_27C_1v80 (runs/sizing-2026-12-22-layout-full-range.md) where the extracted cell
 reads 0.664 % with the banks and 0.648 % frozen (runs/frozen_banks.md). Sigma from 40 samples is known to
 about 11 %, so the optimiser's row 3 figures carry that much uncertainty (design review W22).
+
+### 4.3 The layout-aware runs
+Five runs of `sizer size --passes` started from the first cut's sizes, then committed, on the annotation of the
+committed layout (sa_ci_cell_pex_9f0ccfd9dcb1). The first three found nothing better:
+
+| run | search | candidates (full) | CPU | best | report |
+|---|---|---|---|---|---|
+| layout_aware | 18 variables, full ranges, 30 + 6 | 36 (7) | 33.9 min | committed | runs/sizing-2026-12-22-layout-full-range.md |
+| near | 18 variables within 10 %, 0.005 um grid | | | its layout failed LVS | none (W20) |
+| near10 | 18 variables within 10 %, 40 + 12 | 52 (43) | 142.2 min | committed | runs/sizing-2026-12-22-layout-near.md |
+| focus | 9 variables within 10 %, 40 + 12 | 52 (40) | 144.2 min | trial 43, +0.187 | runs/sizing-2026-12-22-layout-focus.md |
+| twopass | as focus, at least 2 passes | 104 (78) | 278.6 min | pass 2, trial 51, +0.194 | runs/sizing-2026-12-22-layout-two-pass.md |
+
+Over the full ranges most candidates were pruned on the span or voided ci_steps (W17), and the
+committed point stayed best. Within 10 % of it, 18 variables were too many for 52 trials. The
+focus run sized only M_ci, N1's length, N2's width and the five bench levels. Its best moved the
+step by 0.01 % and the charge by 0.01 ns on its own extraction, so the loop settled after one
+pass. The twopass run therefore takes `--least-passes 2`. Its pass 1 repeated the focus run
+trial for trial (the same best and the same extraction, sa_ci_cell_pex_28a10af2c993, from the
+fixed seeds); pass 2 sized on that extraction and settled. The two passes ran 22.4 candidates
+and 16.8 full candidates per CPU-hour, against 4.6 and 2.5 in the first run.
+
+Both bests went through signoff on their own layouts beside the committed sizes
+(scripts/candidate_signoff.py). Least margins over the binding rows, with the budget row of the
+VDDA current:
+
+| candidate | optimiser, annotated | signoff, extracted | limiting row at signoff | report |
+|---|---|---|---|---|
+| committed | +0.170 | +0.162 | ci_step_trim, 26.32 mV at ss_85C_1v62 | both reports |
+| focus, trial 43 | +0.187 | +0.131 | ci_step_sigma, 0.869 % at tt_27C_1v80 | runs/candidate-signoff-focus.md |
+| twopass, pass 2 trial 51 | +0.194 | +0.192 | ci_charge_time, 24.23 ns at ss_85C_1v62 | runs/candidate-signoff-2026-12-22.md |
+
+The twopass best passes drc, lvs, pex and every binding row of the cell at 21 corners and both
+40-sample sets, with a larger least margin than the committed cell, so the committed sizes took
+it (section 1.1), with the deck levels rounded to four digits. The focus best would not have
+been taken: its sigma rose to 0.869 % at signoff.
+
+The corner figures carry over from the optimiser to signoff within a few hundredths of margin:
+the charge time of the twopass best is 24.17 ns on the annotated schematic at 0.5 ns and
+24.23 ns at signoff. The sigma does not. For the same candidate the optimiser, the sizer's own
+draws on the extracted netlist and signoff draw three different sets of 40 samples:
+
+| candidate | optimiser (annotated, frozen) | extracted, frozen | extracted, banks | signoff |
+|---|---|---|---|---|
+| committed | 0.602 % | 0.648 % | 0.664 % | 0.714 % |
+| focus | 0.597 % | 0.691 % | 0.709 % | 0.869 % |
+| twopass | 0.588 % | | | 0.724 % |
+
+(runs/sizing-2026-12-22-layout-full-range.md, runs/frozen_banks.md, runs/frozen_banks-focus.md,
+the two sizing and the two candidate reports; the focus row's middle columns ran in the focus
+candidate's scratch copy, whose ci_sigma deck holds its levels.) A 40-sample sigma is known to
+about 11 %, so the optimiser ranks candidates on row 3 with about that much noise, and signoff's
+own draw decides (design review W24). On its own layout annotation the twopass best's ci_sigma
+sample 23 aborted in the optimiser's deck form, which signoff's deck ran through (W25).
+
