@@ -5,7 +5,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -51,14 +50,13 @@ def prepare(label: str, source: str, folder: Path) -> tuple[Path, str]:
 
 
 def signoff(tree: Path, log: Path) -> dict:
-    for command in (["make", "netlists", "layout", f"PY={sys.executable}"],
-                    ["signoff", "run", "signoff/column_adc.toml", "--only", ",".join((*CHECKS, "spec"))]):
-        with open(log, "a") as out:
-            out.write(f"$ {' '.join(command)}\n")
-            out.flush()
-            done = subprocess.run(command, cwd=tree, stdout=out, stderr=subprocess.STDOUT, timeout=GUARD_S)
-        if done.returncode != 0:
-            raise SystemExit(f"{' '.join(command)} exited {done.returncode} in {tree}; see {log}")
+    for command, what in ((["make", "netlists", "layout", f"PY={sys.executable}"], "layout"),
+                          (["signoff", "run", "signoff/column_adc.toml", "--only", ",".join((*CHECKS, "spec"))],
+                           "signoff")):
+        try:
+            passes.tool(command, tree, log, f"{what} in {tree}", GUARD_S)
+        except passes.PassError as e:
+            raise SystemExit(str(e)) from e
     return json.loads((tree / "build" / "signoff" / "column_adc" / "report.json").read_text())
 
 

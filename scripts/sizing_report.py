@@ -124,7 +124,8 @@ def passes_report(args) -> int:
           + (f" --around {passes['around']}" if passes.get("around") else "")
           + (f" --only {passes['only']}" if passes.get("only") else "") + "`, "
           if "count" in passes else "The run (its command line was not recorded in the proposal): ")
-         + f"{len(numbers)} pass{'' if len(numbers) == 1 else 'es'} made. {passes['stopped'][0].upper()}{passes['stopped'][1:]}.", "",
+         + f"{len(numbers)} pass{'' if len(numbers) == 1 else 'es'} made. "
+         + f"{passes['stopped'][0].upper()}{passes['stopped'][1:]}.", "",
          "## Passes", "",
          "| pass | sized on | trials | by state | full candidates | polish points | CPU | wall | candidates per CPU-hour "
          "| full candidates per CPU-hour |", "|---|---|---|---|---|---|---|---|---|---|"]

@@ -1,11 +1,10 @@
 """scripts/candidate_signoff.py reads signoff's run logs of a scratch tree back into the rows."""
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import load_script
 from sizer import spec as specfile
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,11 +13,7 @@ SPEC = specfile.load(ROOT / "spec" / "column_adc.toml")
 
 @pytest.fixture(scope="module")
 def script():
-    location = importlib.util.spec_from_file_location("candidate_signoff", ROOT / "scripts" / "candidate_signoff.py")
-    module = importlib.util.module_from_spec(location)
-    sys.modules["candidate_signoff"] = module
-    location.loader.exec_module(module)
-    return module
+    return load_script("candidate_signoff")
 
 
 def tree_with_currents(tmp_path, currents: dict[str, float], default: float = 6.0) -> Path:

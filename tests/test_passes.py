@@ -1,4 +1,5 @@
 """Layout-aware passes: the loop's stop rule on stubs, and the edits of a scratch tree."""
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -143,3 +144,17 @@ def test_set_deck_params(tmp_path):
 def test_scratch_tree_needs_its_sources(tmp_path):
     with pytest.raises(passes.PassError, match="missing"):
         passes.scratch_tree(tmp_path / "nothing", tmp_path / "tree")
+
+
+def test_a_tool_that_fails_names_its_log(tmp_path):
+    log = tmp_path / "tool.log"
+    with pytest.raises(passes.PassError, match=r"step failed \(exit 3\); see .*tool.log"):
+        passes.tool([sys.executable, "-c", "print('half done'); raise SystemExit(3)"], tmp_path, log, "step")
+    assert "half done" in log.read_text()
+
+
+def test_a_missing_or_hung_tool_fails(tmp_path):
+    with pytest.raises(passes.PassError, match="nokit_tool is not on PATH"):
+        passes.tool(["nokit_tool"], tmp_path, tmp_path / "tool.log", "step")
+    with pytest.raises(passes.PassError, match="no end after 0.5 s"):
+        passes.tool([sys.executable, "-c", "import time; time.sleep(5)"], tmp_path, tmp_path / "tool.log", "step", 0.5)

@@ -1,22 +1,12 @@
-import importlib.util
-import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 
-
-def load_script():
-    # dataclasses look their module up in sys.modules, so it is registered before it runs
-    location = importlib.util.spec_from_file_location("transient_tolerance", ROOT / "scripts" / "transient_tolerance.py")
-    module = importlib.util.module_from_spec(location)
-    sys.modules["transient_tolerance"] = module
-    location.loader.exec_module(module)
-    return module
-
-
-tt = load_script()
+tt = load_script("transient_tolerance")
 LIMIT_V = 0.002 * 0.8 / 1024
 
 

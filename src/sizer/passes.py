@@ -81,13 +81,14 @@ def set_deck_params(path: Path, values: dict[str, float]) -> None:
     path.write_text(text)
 
 
-def _tool(command: list[str], cwd: Path, log: Path, what: str) -> None:
+def tool(command: list[str], cwd: Path, log: Path, what: str, guard_s: float = TOOL_GUARD_S) -> None:
+    """Run a tool in `cwd`, its output appended to `log`; a failure names the log."""
     try:
-        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TOOL_GUARD_S)
+        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=guard_s)
     except FileNotFoundError as e:
         raise PassError(f"{what}: {command[0]} is not on PATH") from e
     except subprocess.TimeoutExpired as e:
-        raise PassError(f"{what}: no end after {TOOL_GUARD_S} s (hung, stopped)") from e
+        raise PassError(f"{what}: no end after {guard_s} s (hung, stopped)") from e
     with open(log, "a") as out:
         out.write(f"$ {' '.join(command)}\n{done.stdout}{done.stderr}\n")
     if done.returncode != 0:
@@ -104,8 +105,8 @@ def lay_out(root: Path, cell: str, sizes: dict[str, float], folder: Path) -> Pat
     set_sizes(tree / "sizing" / "column_adc.sizes.toml", cell, sizes)
     log = folder / "layout.log"
     log.write_text("")
-    _tool(["make", "netlists", "layout", f"PY={sys.executable}"], tree, log, f"layout of {cell}")
-    _tool(["signoff", "extract", CONFIG, cell], tree, log, f"extraction of {cell}")
+    tool(["make", "netlists", "layout", f"PY={sys.executable}"], tree, log, f"layout of {cell}")
+    tool(["signoff", "extract", CONFIG, cell], tree, log, f"extraction of {cell}")
     extracted = tree / "build" / "extracted" / f"{cell}.spice"
     if not extracted.is_file() or extracted.stat().st_size == 0:
         raise PassError(f"extraction of {cell}: signoff wrote no {extracted}; see {log}")
@@ -231,5 +232,5 @@ def run(spec: Spec, plan: optimise.Plan, committed: dict[str, float], first: Pat
                              f"(< {CHARGE_MOVE_NS} ns)")
         extraction = laid
     last = results[-1]
-    return results, (f"stopped after {count} pass{'' if count == 1 else 'es'}, the count: the last moved the step {last.step_move:.2%} "
-                     f"and the charge {last.charge_move_ns:.2f} ns")
+    return results, (f"stopped after {count} pass{'' if count == 1 else 'es'}, the count: the last moved "
+                     f"the step {last.step_move:.2%} and the charge {last.charge_move_ns:.2f} ns")
