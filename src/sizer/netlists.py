@@ -241,10 +241,18 @@ def write_parametric(root: Path, cells: list[str], out_dir: Path | None = None,
     sizes_path = root / "sizing" / "column_adc.sizes.toml"
     sizes = read_sizes(sizes_path)
     written: list[Path] = []
+    # .param names are global in a deck, so a name that two cells declare would give one cell the
+    # other's size without a word from ngspice
+    owner: dict[str, str] = {}
     for cell in cells:
         template, where = _cell_template(root, cell, sizes, sizes_path)
         text, used = _parametric(template, sizes[cell], where)
         _check_unused(cell, sizes[cell], used, sizes_path)
+        for name in sorted(used):
+            if name in owner:
+                raise NetlistError(f"{sizes_path}: [{owner[name]}] and [{cell}] both set {name}, "
+                                   "and a deck holds one .param of each name")
+            owner[name] = cell
         out = out_dir / f"{cell}.spice"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(header(generator, [f"templates/{cell}.spice", "sizing/column_adc.sizes.toml"]) + text)

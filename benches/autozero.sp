@@ -1,0 +1,104 @@
+* autozero: dm_comparator's residual offset in both modes and its dynamic-minus-static trip
+
+.param vref = 0.70
+.param ibn = 2.843u
+* the last coarse step lands at V_ref + xfin; the bisection moves it
+.param xfin = -5m
+* the step ends tc after CLK_CI rises: ci_charge_time's limit, 5 ns before the CI phase ends
+.param tc = 30n
+* the fine ramp on V_top: 25 mV for 32 codes of 12.5 ns
+.param slope = 62500
+
+* supplies and global levels
+VDA VDDA 0 {vdd}
+VDD VDDD 0 {vdd}
+VSS VSS 0 0
+VR VREF 0 {vref}
+
+XDUT VDDA VDDD VSS VTOP VREF VBN AZ CLK_CI SS_EN COMP dm_comparator
+
+* VBN from a replica of the CI comparator's N1 (1/1.87) made of ten series devices ten times as
+* wide: the same current for each VBN, and a tenth of a column device's mismatch, because the
+* shared bias carries none of the column's. The devices are repeated instances.
+.subckt stack10 d g s b
+XS0 d g n1 b sky130_fd_pr__nfet_01v8 w=10 l=1.87
+XS1 n1 g n2 b sky130_fd_pr__nfet_01v8 w=10 l=1.87
+XS2 n2 g n3 b sky130_fd_pr__nfet_01v8 w=10 l=1.87
+XS3 n3 g n4 b sky130_fd_pr__nfet_01v8 w=10 l=1.87
+XS4 n4 g n5 b sky130_fd_pr__nfet_01v8 w=10 l=1.87
+XS5 n5 g n6 b sky130_fd_pr__nfet_01v8 w=10 l=1.87
+XS6 n6 g n7 b sky130_fd_pr__nfet_01v8 w=10 l=1.87
+XS7 n7 g n8 b sky130_fd_pr__nfet_01v8 w=10 l=1.87
+XS8 n8 g n9 b sky130_fd_pr__nfet_01v8 w=10 l=1.87
+XS9 n9 g s b sky130_fd_pr__nfet_01v8 w=10 l=1.87
+.ends stack10
+VSB VSUPB 0 {vdd}
+IBN VSUPB VBNR {ibn}
+XRN VBNR VBNR VSS VSS stack10
+EBN VBN 0 VBNR 0 1
+
+* auto-zero inside the sample phase, three CI cycles, then CLK_CI held low and SS_EN high
+VAZ AZ 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
+VCLK CLK_CI 0 PWL(0 0 15n 0 15.2n {vdd} 50n {vdd} 50.2n 0 65n 0 65.2n {vdd} 100n {vdd} 100.2n 0
++ 115n 0 115.2n {vdd} 150n {vdd} 150.2n 0 165n 0 165.2n {vdd} 200n {vdd} 200.2n 0
++ 215n 0 215.2n {vdd} 250n {vdd} 250.2n 0 265n 0 265.2n {vdd} 300n {vdd} 300.2n 0
++ 315n 0 315.2n {vdd} 350n {vdd} 350.2n 0)
+VSSEN SS_EN 0 PWL(0 0 380n 0 380.2n {vdd})
+
+* V_top: the sampled level, three 25 mV steps down to V_ref + xfin, the ramp's 16-code step
+* down, then the ramp up through V_ref
+VT VTOP 0 PWL(0 {vref + 0.075 + xfin} 220n {vref + 0.075 + xfin} {215n + tc} {vref + 0.05 + xfin}
++ 270n {vref + 0.05 + xfin} {265n + tc} {vref + 0.025 + xfin} 320n {vref + 0.025 + xfin}
++ {315n + tc} {vref + xfin} 400n {vref + xfin} 410n {vref + xfin - 0.0125}
++ 420n {vref + xfin - 0.0125} 1220n {vref + xfin - 0.0125 + slope * 800n})
+
+.options reltol=1e-4 chgtol=1e-17
+
+.control
+set num_threads=1
+
+* static mode: the trip as V_top rises on the ramp
+tran 0.01n 1220n 0 0.5n
+let vhalf = v(vdda)[0] / 2
+meas tran t_static when v(comp)=$&vhalf fall=1 td=420n
+meas tran v_static find v(vtop) at=$&t_static
+let static_mv = (v_static - v(vref)[0]) * 1000
+echo "static_offset_mv = $&static_mv"
+set static_mv = "$&static_mv"
+meas tran ia_mean avg i(VDA) from=200n to=1200n
+let ia_ua = -ia_mean * 1e6
+echo "ia_ua = $&ia_ua"
+
+* dynamic mode: bisection of the last step's level between a no and a yes at the cycle's end.
+* Each run's vectors live in its own plot, so the bounds are kept as variables.
+set low = -0.02
+set high = 0.01
+repeat 9
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam xfin = $middle
+  reset
+  tran 0.01n 365n 0 0.5n
+  let vhalf = v(vdda)[0] / 2
+  meas tran comp_held find v(comp) at=360n
+  if comp_held > vhalf
+    set low = $middle
+  else
+    set high = $middle
+  end
+end
+* a bound that never moved leaves the trip outside the bracket: the missing measure voids the run
+if $low = -0.02
+  meas tran trip_below_bracket find v(comp) at=1
+  let dummy = trip_below_bracket
+end
+if $high = 0.01
+  meas tran trip_above_bracket find v(comp) at=1
+  let dummy = trip_above_bracket
+end
+let dynamic_mv = ($low + $high) / 2 * 1000
+echo "dynamic_offset_mv = $&dynamic_mv"
+let difference_mv = dynamic_mv - $static_mv
+echo "trip_difference_mv = $&difference_mv"
+.endc
+.end
