@@ -108,8 +108,7 @@ def _row(spec, row, run: Path) -> aggregate.Worst:
             logs = samples.sample_logs(folder, c)
             if len(logs) != row.samples:
                 raise SystemExit(f"{folder}: {len(logs)} samples at {c}, the row takes {row.samples}")
-            s = samples.summary(samples.per_sample(logs, name))
-            values[c] = [{"sigma/mean": s.relative, "sigma": s.sigma, "mean": s.mean, "3sigma": 3 * s.sigma}[row.statistic]]
+            values[c] = samples.statistic(row.statistic, samples.per_sample(logs, name))
         return aggregate.worst(row, values, corners)
 
 

@@ -17,13 +17,17 @@ def script():
 
 
 def tree_with_currents(tmp_path, currents: dict[str, float], default: float = 6.0) -> Path:
-    """A scratch tree whose ci_steps logs print ia_ua at every corner, and nothing else."""
+    """A scratch tree whose ci_steps logs print ia_ua at every corner, and nothing else, beside
+    the noise bench's logs of the cell's noise row."""
     tree = tmp_path / "tree"
     for corner in SPEC.corners:
         folder = tree / "build" / "signoff" / "column_adc" / "spec" / "ci_steps" / corner.name
         folder.mkdir(parents=True)
         value = currents.get(corner.name, default)
         (folder / "run.log").write_text(f"ia_ua = {value}\n" if value is not None else "no figures\n")
+        noise = tree / "build" / "signoff" / "column_adc" / "spec" / "noise" / corner.name
+        noise.mkdir(parents=True)
+        (noise / "run.log").write_text("ci_noise_uv = 300\n")
     return tree
 
 

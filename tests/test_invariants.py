@@ -16,12 +16,12 @@ TT = CORNERS[0]
 
 # figures of a candidate that meets every row of sa_ci_cell everywhere
 GOOD = {"spread_lsb": [0.15], "below_ref_mv": [12.0], "step_mv": [25.0], "step_ns": [30.0], "tcharge_ns": [25.0],
-        "ia_ua": [6.0]}
+        "ia_ua": [6.0], "ci_noise_uv": [300.0]}
 STEPS = [25.0 + 0.1 * (-1) ** k for k in range(40)]   # sigma/mean 0.4 %
 
 
 def plan():
-    decks = {b: bench.bench_params((ROOT / "benches" / f"{b}.sp").read_text()) for b in ("ci_steps", "ci_sigma")}
+    decks = {b: bench.bench_params((ROOT / "benches" / f"{b}.sp").read_text()) for b in ("ci_steps", "ci_sigma", "noise")}
     return optimise.make_plan(SPEC, "sa_ci_cell", bench.sizes(ROOT, "sa_ci_cell"), decks)
 
 
@@ -58,20 +58,21 @@ def test_plan_holds_every_row_of_the_cell_at_its_corners():
     names = [row.name for row in p.rows]
     assert names == ["ci_step_spread", "ci_step_span", "ci_step_trim", "ci_step_time", "ci_charge_time", "ci_step_sigma",
                      "ci_step_sigma_slow",
-                     "ci_step_sigma_cell_share", "ci_cell_current"]
+                     "ci_step_sigma_cell_share", "ci_noise", "ci_cell_current"]
     assert p.corners["ci_step_spread"] == tuple(CORNERS)
     assert p.corners["ci_cell_current"] == tuple(CORNERS)
     assert p.corners["ci_step_sigma"] == (TT,)
     assert p.corners["ci_step_sigma_slow"] == ("ss_85C_1v62",)
-    assert [r.name for r in p.binding] == [n for n in names if n != "ci_step_sigma_cell_share"]
+    assert [r.name for r in p.binding] == [n for n in names if n not in ("ci_step_sigma_cell_share", "ci_noise")]
 
 
 def test_candidate_meeting_every_row_is_accepted():
     stub = Stub()
     v = judge(stub)
     assert v.state == ACCEPTED, v.reason
-    assert v.corners_done == 21 and v.samples_done == 80
-    assert len([j for j in stub.jobs if j[2] is None]) == 21
+    # ci_steps and the noise bench at every corner
+    assert v.corners_done == 42 and v.samples_done == 80
+    assert len([j for j in stub.jobs if j[2] is None]) == 42
 
 
 def test_candidate_meeting_tt_but_missing_at_ss_is_not_accepted():
@@ -137,7 +138,8 @@ def test_corners_run_worst_first():
     order = ["ff_85C_1v98", "ss_0C_1v62", "fs_0C_1v62", "sf_85C_1v62"]
     stub = Stub()
     judge(stub, order)
-    assert [c for _, c, _ in stub.jobs[:4]] == order
+    # each corner runs ci_steps and the noise bench
+    assert [c for _, c, _ in stub.jobs[:8]] == [c for c in order for _ in range(2)]
 
 
 def test_far_miss_is_pruned_early_and_never_accepted():

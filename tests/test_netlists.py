@@ -82,20 +82,44 @@ def test_unused_size_fails(tmp_path):
     dst = _copy(tmp_path)
     sizes = dst / "sizing" / "column_adc.sizes.toml"
     sizes.write_text(sizes.read_text() + "extra_w = 1.0\n")
-    with pytest.raises(NetlistError, match="extra_w"):
-        netlists.build(dst, ["sa_ci_cell"])
+    with pytest.raises(NetlistError, match=r"\[dm_comparator\] sets extra_w"):
+        netlists.build(dst, ["sa_ci_cell", "dm_comparator"])
 
 
 def test_missing_template_fails(tmp_path):
     dst = _copy(tmp_path)
     with pytest.raises(NetlistError, match="template missing"):
-        netlists.build(dst, ["sa_ci_cell", "dm_comparator"])
+        netlists.build(dst, ["sa_ci_cell", "sample_hold"])
+
+
+def _two_cells(tmp_path, second: str) -> Path:
+    """A project whose second cell sets the sizes `second`, in a template of its own."""
+    dst = _copy(tmp_path)
+    (dst / "templates" / "other.spice").write_text(
+        ".subckt other a b\nXM1 a b a a sky130_fd_pr__nfet_01v8 w={%s} l=0.15\n.ends other\n" % second)
+    sizes = dst / "sizing" / "column_adc.sizes.toml"
+    sizes.write_text(sizes.read_text() + f"\n[other]\n{second} = 0.5\n")
+    return dst
+
+
+def test_a_size_that_two_cells_set_fails_in_the_parametric_netlists(tmp_path):
+    # mci_w is sa_ci_cell's; in one deck ngspice would keep a single value for both
+    dst = _two_cells(tmp_path, "mci_w")
+    with pytest.raises(NetlistError, match=r"\[sa_ci_cell\] and \[other\] both set mci_w"):
+        netlists.write_parametric(dst, ["sa_ci_cell", "other"], tmp_path / "out")
+
+
+def test_sizes_of_their_own_pass_in_the_parametric_netlists(tmp_path):
+    dst = _two_cells(tmp_path, "other_w")
+    written = netlists.write_parametric(dst, ["sa_ci_cell", "other"], tmp_path / "out")
+    assert [p.name for p in written] == ["sa_ci_cell.spice", "other.spice"]
+    assert ".PARAM other_w=0.5" in written[1].read_text()
 
 
 def test_committed_netlist_and_params_are_current(tmp_path):
     dst = _copy(tmp_path)
-    netlists.build(dst, ["sa_ci_cell"])
-    for rel in ("netlist/sa_ci_cell.spice", "layout/params.tcl"):
+    netlists.build(dst, ["sa_ci_cell", "dm_comparator"])
+    for rel in ("netlist/sa_ci_cell.spice", "netlist/dm_comparator.spice", "layout/params.tcl"):
         assert (dst / rel).read_text() == (ROOT / rel).read_text(), f"{rel} is stale: run make netlists"
 
 
@@ -213,14 +237,14 @@ def test_bad_sizes_fail_for_parametric(tmp_path, change, match):
     sizes = dst / "sizing" / "column_adc.sizes.toml"
     sizes.write_text(change(sizes.read_text()))
     with pytest.raises(NetlistError, match=match):
-        netlists.write_parametric(dst, ["sa_ci_cell"])
+        netlists.write_parametric(dst, ["sa_ci_cell", "dm_comparator"])
     assert not (dst / "build").exists()
 
 
 def test_missing_template_fails_for_parametric(tmp_path):
     dst = _copy(tmp_path)
     with pytest.raises(NetlistError, match="template missing"):
-        netlists.write_parametric(dst, ["sa_ci_cell", "dm_comparator"])
+        netlists.write_parametric(dst, ["sa_ci_cell", "sample_hold"])
 
 
 # alterparam on the parametric netlist, in ngspice

@@ -12,7 +12,7 @@ SPEC = specfile.load(ROOT / "spec" / "column_adc.toml")
 
 
 def plan():
-    decks = {b: bench.bench_params((ROOT / "benches" / f"{b}.sp").read_text()) for b in ("ci_steps", "ci_sigma")}
+    decks = {b: bench.bench_params((ROOT / "benches" / f"{b}.sp").read_text()) for b in ("ci_steps", "ci_sigma", "noise")}
     return optimise.make_plan(SPEC, "sa_ci_cell", bench.sizes(ROOT, "sa_ci_cell"), decks)
 
 

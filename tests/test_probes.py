@@ -14,9 +14,26 @@ def test_there_are_decks():
     assert DECKS, "no benches/*.sp found"
 
 
+# The noise bench needs each comparator's gate, plate and first-stage output, which no port
+# carries. It runs on the cells alone and no planted fault runs it, so under R1 it may probe them;
+# the list is exact, so that it cannot grow unseen.
+CELL_NODES = {"noise.sp": ["xci.azl", "xci.azr", "xci.o1", "xdm.g", "xdm.o1", "xdm.p"]}
+
+
 @pytest.mark.parametrize("deck", DECKS, ids=lambda p: p.name)
 def test_no_inner_probe(deck):
-    assert bench.inner_probes(deck.read_text()) == []
+    assert bench.inner_probes(deck.read_text()) == CELL_NODES.get(deck.name, [])
+
+
+def test_no_fault_runs_a_bench_that_probes_cell_nodes():
+    import tomllib
+    from sizer import spec as specfile
+    real = specfile.load(ROOT / "spec" / "column_adc.toml")
+    faults = tomllib.loads((ROOT / "signoff" / "column_adc.limits.toml").read_text())["fault"]
+    rows = {f["fails"].split(":", 1)[1] for f in faults if f.get("fails", "").startswith("spec:")}
+    assert rows, "no fault checks a row"
+    benches = {real.row(name).bench for name in rows}
+    assert not benches & {name[:-3] for name in CELL_NODES}
 
 
 def test_inner_probe_is_found():

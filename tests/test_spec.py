@@ -72,8 +72,11 @@ def test_project_rows_follow(real):
     slow = real.row("step_sigma_slow_corner")
     assert slow.corners == ("ss_85C_1v62",)
     assert real.corners_of(slow) == (real.corner("ss_85C_1v62"),)
-    assert real.rows[-1].name == "step_sigma_slow_corner"
-    assert real.benches == ("ci_steps", "ci_sigma")
+    assert real.rows[-1].name == "boundary_missing_code"
+    assert real.benches == ("ci_steps", "ci_sigma", "autozero", "kickback", "noise")
+    trip = real.row("trip_difference")
+    assert (trip.samples, trip.statistic, trip.min, trip.max) == (40, "3sigma", -8, 8)
+    assert trip.bench == "autozero" and trip.cell == "dm_comparator" and not trip.stretch
 
 
 def test_corners_of_each_kind_of_row(real):
@@ -85,7 +88,8 @@ def test_templates(real):
     assert list(real.templates) == ["sa_ci_cell", "dm_comparator", "sample_hold", "cap_array", "column_adc"]
     assert real.templates["sa_ci_cell"] == ROOT / "templates" / "sa_ci_cell.spice"
     assert real.templates["sa_ci_cell"].is_file()
-    assert real.missing_templates() == ["dm_comparator", "sample_hold", "cap_array", "column_adc"]
+    assert real.templates["dm_comparator"].is_file()
+    assert real.missing_templates() == ["sample_hold", "cap_array", "column_adc"]
 
 
 def test_variables(real):

@@ -69,6 +69,16 @@ def probes(bench_text: str) -> set[str]:
     return found
 
 
+def instanced(bench_text: str, cells: list[str]) -> list[str]:
+    """The cells of `cells` that a deck instantiates, in the order given."""
+    used = set()
+    for line in bench_text.splitlines():
+        words = line.split(";", 1)[0].split()
+        if words and words[0][0] in "xX" and not line.lstrip().startswith("*"):
+            used.update(w for w in words[1:] if "=" not in w)
+    return [c for c in cells if c in used]
+
+
 def inner_probes(bench_text: str) -> list[str]:
     """Probes of nets inside an instance (x1.n): under a layout fault signoff reaches only
     nets labelled in the top cell, so a row's deck must probe none (design review R1)."""
@@ -197,13 +207,14 @@ def mismatch_table(name: str, samples: list[dict[str, list[float]]], rows: list)
                 raise sim.SimError(f"{name} sample {k}: {figure} printed {len(got or [])} times, a statistic needs one")
             values.append(got[0])
         s = mc.summary(values)
-        value = {"sigma/mean": s.relative, "sigma": s.sigma, "mean": s.mean,
-                 "3sigma": 3 * s.sigma}.get(row.statistic or "")
-        if value is None:
-            raise sim.SimError(f"row {row.name}: statistic {row.statistic!r} is not printed here")
+        try:
+            judged = mc.statistic(row.statistic, values)
+        except sim.SimError as e:
+            raise sim.SimError(f"row {row.name}: {e}") from e
         limit = " ".join(f"{k} {v:g}" for k, v in (("min", row.min), ("max", row.max)) if v is not None)
+        shown = " to ".join(f"{v:.5g}" for v in judged)
         lines.append(f"| {row.name} | {figure} | {s.count} | {s.mean:.5g} | {s.sigma:.4g} | "
-                     f"{row.statistic} {value:.5g} | {limit} |")
+                     f"{row.statistic} {shown} | {limit} |")
     return lines
 
 

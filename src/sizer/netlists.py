@@ -244,6 +244,7 @@ def write_parametric(root: Path, cells: list[str], out_dir: Path | None = None,
     # .param names are global in a deck, so a name that two cells declare would give one cell the
     # other's size without a word from ngspice
     owner: dict[str, str] = {}
+    texts = {}
     for cell in cells:
         template, where = _cell_template(root, cell, sizes, sizes_path)
         text, used = _parametric(template, sizes[cell], where)
@@ -253,6 +254,9 @@ def write_parametric(root: Path, cells: list[str], out_dir: Path | None = None,
                 raise NetlistError(f"{sizes_path}: [{owner[name]}] and [{cell}] both set {name}, "
                                    "and a deck holds one .param of each name")
             owner[name] = cell
+        texts[cell] = text
+    # every cell checked before anything is written
+    for cell, text in texts.items():
         out = out_dir / f"{cell}.spice"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(header(generator, [f"templates/{cell}.spice", "sizing/column_adc.sizes.toml"]) + text)

@@ -204,13 +204,11 @@ def _batches(items: list, size: int):
         yield items[start:start + size]
 
 
-def _statistic(row: Row, values: list[float]) -> float:
-    s = mc.summary(values)
-    table = {"sigma/mean": lambda: s.relative, "sigma": lambda: s.sigma, "mean": lambda: s.mean,
-             "3sigma": lambda: 3 * s.sigma}
-    if row.statistic not in table:
-        raise sim.SimError(f"row {row.name}: statistic {row.statistic!r} is not one the optimiser takes")
-    return table[row.statistic]()
+def _statistic(row: Row, values: list[float]) -> list[float]:
+    try:
+        return mc.statistic(row.statistic, values)
+    except sim.SimError as e:
+        raise sim.SimError(f"row {row.name}: {e}") from e
 
 
 def judge(plan: Plan, evaluator, candidate: dict[str, float], order: list[str] | tuple = (),
@@ -246,13 +244,12 @@ def judge(plan: Plan, evaluator, candidate: dict[str, float], order: list[str] |
                 return rejected(f"{b} at {c}: {got}")
             figures[(b, c)] = got
         verdict.corners_done += len(batch)
-        done = {c for _, c in figures}
         try:
             for row in plan.rows:
                 if row.samples is not None:
                     continue
                 _, name = row.figure.split(".", 1)
-                at = [c for c in plan.corners[row.name] if c in done]
+                at = [c for c in plan.corners[row.name] if (row.bench, c) in figures]
                 if at:
                     verdict.worst[row.name] = aggregate.worst(
                         row, {c: figures[(row.bench, c)].get(name, []) for c in at}, at)
@@ -295,8 +292,7 @@ def judge(plan: Plan, evaluator, candidate: dict[str, float], order: list[str] |
                     return rejected(f"row {row.name}: {name} printed {len(got or [])} times in sample {k}, not once")
                 values.append(got[0])
             try:
-                value = _statistic(row, values)
-                verdict.worst[row.name] = aggregate.worst(row, {c: [value]}, [c])
+                verdict.worst[row.name] = aggregate.worst(row, {c: _statistic(row, values)}, [c])
             except (sim.SimError, aggregate.AggregateError) as e:
                 return rejected(f"row {row.name}: {e}")
         if pruned():
@@ -366,10 +362,17 @@ class Workers:
         else:
             netlist, self.extraction = annotate.write(root, plan.cell, extraction, self.folder / "netlists")
             nets = [netlist]
+        # a deck that holds other cells too (the noise bench holds both comparators) gets them at
+        # their committed sizes
+        texts = {name: (root / "benches" / f"{name}.sp").read_text() for name in sorted({row.bench for row in plan.rows})}
+        sized = netlists.read_sizes(root / "sizing" / "column_adc.sizes.toml")
+        others = sorted({c for text in texts.values() for c in bench.instanced(text, list(sized))} - {plan.cell})
+        if others:
+            nets = nets + netlists.write_parametric(root, others, self.folder / "netlists")
         self.defaults: dict[str, dict[str, float]] = {}
         decks = {}
-        for name in sorted({row.bench for row in plan.rows}):
-            text = (root / "benches" / f"{name}.sp").read_text()
+        for name in texts:
+            text = texts[name]
             if name in frozen:
                 text = bench.frozen_banks(text, f"benches/{name}.sp")
             if name in (max_step or {}):

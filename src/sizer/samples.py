@@ -38,6 +38,17 @@ def summary(values: list[float]) -> Summary:
     return Summary(len(values), mean, sigma, min(values), max(values))
 
 
+def statistic(kind: str | None, values: list[float]) -> list[float]:
+    """The figures that a sampled row's limits judge, as signoff takes them. 3sigma is the band
+    mean - 3 sigma to mean + 3 sigma, and both of its ends must lie within the limits."""
+    s = summary(values)
+    table = {"sigma/mean": lambda: [s.relative], "sigma": lambda: [s.sigma], "mean": lambda: [s.mean],
+             "3sigma": lambda: [s.mean - 3 * s.sigma, s.mean + 3 * s.sigma]}
+    if kind not in table:
+        raise sim.SimError(f"statistic {kind!r} is not one of {', '.join(table)}")
+    return table[kind]()
+
+
 def sample_logs(bench_dir: Path, corner: str) -> list[Path]:
     """run.log of every sample of `corner`, in sample order. A gap in the numbering, a sample
     folder without its log, or no sample at all fails."""
