@@ -2,8 +2,6 @@
 
 .param vref = 0.70
 .param ibn = 2.843u
-* the last coarse step lands at V_ref + xfin; the bisection moves it
-.param xfin = -5m
 * the step ends tc after CLK_CI rises: ci_charge_time's limit, 5 ns before the CI phase ends
 .param tc = 30n
 * the fine ramp on V_top: 25 mV for 32 codes of 12.5 ns
@@ -45,12 +43,14 @@ VCLK CLK_CI 0 PWL(0 0 15n 0 15.2n {vdd} 50n {vdd} 50.2n 0 65n 0 65.2n {vdd} 100n
 + 315n 0 315.2n {vdd} 350n {vdd} 350.2n 0)
 VSSEN SS_EN 0 PWL(0 0 380n 0 380.2n {vdd})
 
-* V_top: the sampled level, three 25 mV steps down to V_ref + xfin, the ramp's 16-code step
-* down, then the ramp up through V_ref
-VT VTOP 0 PWL(0 {vref + 0.075 + xfin} 220n {vref + 0.075 + xfin} {215n + tc} {vref + 0.05 + xfin}
-+ 270n {vref + 0.05 + xfin} {265n + tc} {vref + 0.025 + xfin} 320n {vref + 0.025 + xfin}
-+ {315n + tc} {vref + xfin} 400n {vref + xfin} 410n {vref + xfin - 0.0125}
-+ 420n {vref + xfin - 0.0125} 1220n {vref + xfin - 0.0125 + slope * 800n})
+* V_top: the sampled level, three 25 mV steps down to V_ref + VX, the ramp's 16-code step
+* down, then the ramp up through V_ref. VX sets where the last step lands: the bisection alters
+* it, because a reset would draw a new mismatch set in the middle of a sample.
+VT VTOP VTX PWL(0 {vref + 0.075} 220n {vref + 0.075} {215n + tc} {vref + 0.05}
++ 270n {vref + 0.05} {265n + tc} {vref + 0.025} 320n {vref + 0.025}
++ {315n + tc} {vref} 400n {vref} 410n {vref - 0.0125}
++ 420n {vref - 0.0125} 1220n {vref - 0.0125 + slope * 800n})
+VX VTX 0 -5m
 
 .options reltol=1e-4 chgtol=1e-17
 
@@ -76,8 +76,7 @@ set high = 0.01
 repeat 9
   let middle = ($low + $high) / 2
   set middle = "$&middle"
-  alterparam xfin = $middle
-  reset
+  alter VX dc = $middle
   tran 0.01n 365n 0 0.5n
   let vhalf = v(vdda)[0] / 2
   meas tran comp_held find v(comp) at=360n

@@ -93,7 +93,9 @@ def test_templates(real):
 
 
 def test_variables(real):
-    assert len(real.variables) == 18
+    assert len(real.variables) == 23
+    assert [v.name for v in real.variables if v.cell == "dm_comparator"] == [
+        "dm_pb_l", "dm_p1_w", "dm_n1_w", "dm_plc_l", "dm_cin_l"]
     assert real.variables[0] == spec.Variable("mci_w", "sa_ci_cell", 0.42, 1.0, log=True)
     assert real.variable("caz_w") == spec.Variable("caz_w", "sa_ci_cell", 5.4, 8.0)
     assert real.variable("ibias") == spec.Variable("ibias", "ci_steps", 0.15e-6, 1.0e-6, log=True, unit="A")

@@ -90,6 +90,24 @@ def threshold_noise(c_ci: float, c_az: float, v_n: float, temp_c: float) -> floa
     return math.sqrt(ktc_noise(c_ci, temp_c) ** 2 + ktc_noise(c_az, temp_c) ** 2 + v_n ** 2)
 
 
+def autozero_noise(c_in: float, gm_in: float, gm_load: float, temp_c: float, gamma: float = 1.0) -> float:
+    """Input-referred noise, V rms, that an auto-zeroed stage holds on its input capacitor: the
+    switch's kT/C_in plus the stage's own thermal noise sampled in unity feedback, gamma kT/C_in for
+    the input device and as much again times gm_load / gm_in for its load."""
+    if gm_in <= 0 or gm_load < 0:
+        raise ValueError(f"transconductances {gm_in}, {gm_load} S")
+    return ktc_noise(c_in, temp_c) * math.sqrt(1 + gamma * (1 + gm_load / gm_in))
+
+
+def stage_noise(gm_in: float, gm_load: float, f_3db: float, temp_c: float, gamma: float = 1.0) -> float:
+    """Input-referred thermal noise, V rms, of a one-pole stage over its noise bandwidth (pi/2)
+    f_3db: 4 k T gamma (gm_in + gm_load) / gm_in^2 for the input device and its load."""
+    if gm_in <= 0 or gm_load < 0 or f_3db <= 0:
+        raise ValueError(f"transconductances {gm_in}, {gm_load} S, bandwidth {f_3db} Hz")
+    density = 4 * K_B * kelvin(temp_c) * gamma * (gm_in + gm_load) / gm_in ** 2
+    return math.sqrt(density * math.pi / 2 * f_3db)
+
+
 # The charge loop
 def overshoot_linear(i_ci: float, c_ci: float, t_d: float) -> float:
     """First-order loop overshoot V_os = (I_ci / C_ci) t_d, with I_ci held over the loop delay."""
