@@ -35,21 +35,21 @@ IBN VSUPB VBNR {ibn}
 XRN VBNR VBNR VSS VSS stack10
 EBN VBN 0 VBNR 0 1
 
-* auto-zero inside the sample phase, three CI cycles, then CLK_CI held low and SS_EN high
-VAZ AZ 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
-VCLK CLK_CI 0 PWL(0 0 15n 0 15.2n {vdd} 50n {vdd} 50.2n 0 65n 0 65.2n {vdd} 100n {vdd} 100.2n 0
-+ 115n 0 115.2n {vdd} 150n {vdd} 150.2n 0 165n 0 165.2n {vdd} 200n {vdd} 200.2n 0
-+ 215n 0 215.2n {vdd} 250n {vdd} 250.2n 0 265n 0 265.2n {vdd} 300n {vdd} 300.2n 0
-+ 315n 0 315.2n {vdd} 350n {vdd} 350.2n 0)
-VSSEN SS_EN 0 PWL(0 0 380n 0 380.2n {vdd})
+* The previous conversion leaves the plate on V_top, 50 mV above V_ref where the fine ramp ends,
+* so the auto-zero starts 50 mV off its zero. A 40 ns auto-zero from the operating point and
+* 60 ns with the plate on V_top make that state; the conversion starts at 100 ns.
+VAZ AZ 0 PWL(0 {vdd} 40n {vdd} 40.2n 0 100n 0 100.2n {vdd} 250n {vdd} 250.2n 0)
+* CLK_CI through the sample phase and three CI cycles, then held low, and SS_EN high
+VCLK CLK_CI 0 PULSE(0 {vdd} 15n 0.2n 0.2n 34.8n 50n 9)
+VSSEN SS_EN 0 PWL(0 0 480n 0 480.2n {vdd})
 
 * V_top: the sampled level, three 25 mV steps down to V_ref + VX, the ramp's 16-code step
 * down, then the ramp up through V_ref. VX sets where the last step lands: the bisection alters
 * it, because a reset would draw a new mismatch set in the middle of a sample.
-VT VTOP VTX PWL(0 {vref + 0.075} 220n {vref + 0.075} {215n + tc} {vref + 0.05}
-+ 270n {vref + 0.05} {265n + tc} {vref + 0.025} 320n {vref + 0.025}
-+ {315n + tc} {vref} 400n {vref} 410n {vref - 0.0125}
-+ 420n {vref - 0.0125} 1220n {vref - 0.0125 + slope * 800n})
+VT VTOP VTX PWL(0 {vref + 0.05} 100n {vref + 0.05} 100.1n {vref + 0.075} 320n {vref + 0.075}
++ {315n + tc} {vref + 0.05} 370n {vref + 0.05} {365n + tc} {vref + 0.025} 420n {vref + 0.025}
++ {415n + tc} {vref} 500n {vref} 510n {vref - 0.0125}
++ 520n {vref - 0.0125} 1320n {vref - 0.0125 + slope * 800n})
 VX VTX 0 -5m
 
 .options reltol=1e-4 chgtol=1e-17
@@ -58,14 +58,14 @@ VX VTX 0 -5m
 set num_threads=1
 
 * static mode: the trip as V_top rises on the ramp
-tran 0.01n 1220n 0 0.5n
+tran 0.01n 1320n 0 0.5n
 let vhalf = v(vdda)[0] / 2
-meas tran t_static when v(comp)=$&vhalf fall=1 td=420n
+meas tran t_static when v(comp)=$&vhalf fall=1 td=520n
 meas tran v_static find v(vtop) at=$&t_static
 let static_mv = (v_static - v(vref)[0]) * 1000
 echo "static_offset_mv = $&static_mv"
 set static_mv = "$&static_mv"
-meas tran ia_mean avg i(VDA) from=200n to=1200n
+meas tran ia_mean avg i(VDA) from=300n to=1300n
 let ia_ua = -ia_mean * 1e6
 echo "ia_ua = $&ia_ua"
 
@@ -73,13 +73,13 @@ echo "ia_ua = $&ia_ua"
 * Each run's vectors live in its own plot, so the bounds are kept as variables.
 set low = -0.02
 set high = 0.01
-repeat 9
+repeat 8
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alter VX dc = $middle
-  tran 0.01n 365n 0 0.5n
+  tran 0.01n 465n 0 0.5n
   let vhalf = v(vdda)[0] / 2
-  meas tran comp_held find v(comp) at=360n
+  meas tran comp_held find v(comp) at=460n
   if comp_held > vhalf
     set low = $middle
   else

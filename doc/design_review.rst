@@ -34,8 +34,11 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - VTOP, VCI and TCI are labelled pins of column_adc, and sa_ci_cell brings VCI and TCI up
        as pins. Row decks sample VTOP at fixed times.
      - tests/test_probes.py fails on any bench probe of an inner net and checks that ci_steps
-       probes only ports of sa_ci_cell. Still to come: every probe against column_adc's top-cell
-       labels, and ``signoff run --only faults`` once the slice is drawn.
+       probes only ports of sa_ci_cell. The noise bench alone probes the comparators' gates,
+       plates and first-stage outputs, which no port carries: it runs on the cells, no planted
+       fault runs it, and the test holds its list of such nets exactly and fails if a fault's row
+       reads its bench. Still to come: every probe against column_adc's top-cell labels, and
+       ``signoff run --only faults`` once the slice is drawn.
      - partly
    * - R2 the trim walk could not see its own trim step
      - One trim code moves the step by 0.32 LSB, and the walk read whole fine codes. A step of
@@ -62,9 +65,13 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        static one gave f = 0 and lost a code at each of the 31 carries.
      - high
      - At SS_EN the ramp steps down 16 codes, then rises 64. D = 32 n - f + 16 covers +-12.5 mV.
-     - The boundary bench with +-5 mV injected, both signs, no missing code; the project row
-       abs(dynamic - static trip) + 3 sigma <= 8 mV over 40 samples.
-     - open
+     - The boundary bench with +-5 mV injected, both signs, no missing code (row
+       boundary_missing_code, issue of the slice); the project rows trip_difference (40 samples,
+       the band mean +-3 sigma within +-8 mV) and trip_difference_corners on benches/autozero.sp.
+       On the schematic the band is -5.75 to -2.20 mV and the corners -5.34 to -2.66 mV
+       (runs/dm_comparator-schematic.md). tests/test_dm_comparator.py holds the bench's trips
+       against a slow ramp and a bisection that Python runs, and the band just past either limit.
+     - partly
    * - R5 the staircase expected exactly 32 steps
      - With the step 1 % large two of the five columns stop at 31 steps. The missing step read
        as 0 mV (a spread of 32 LSB) or voided the run.
@@ -370,7 +377,9 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        phase, the cell would draw more than its 8 uA share of row 4.
      - medium
      - The slice stops CLK_CI (or the comparator's bias) after DONE; row 4's supply bench runs
-       the whole conversion.
+       the whole conversion. The other half of row 4's comparator budget, dm_comparator, holds
+       its 8 uA share through the coarse and fine phases: 3.50 to 5.09 uA at the corners
+       (row dm_current, runs/dm_comparator-schematic.md).
      - Row analog_current, once the slice exists
      - open
    * - W14 the C_az rule rests on the first cut's C_ci
@@ -378,9 +387,14 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        with C_ci = 40 fF. With a 17.4 fF MIM and M_ci's channel the referral from V_ci to V_top
        differs, and the review's rough figure leaves about 0.33 mV for the comparator's noise.
      - low
-     - Restate the rule from the noise bench (.noise of the comparator and the reset network).
-     - The noise bench, not built yet
-     - open
+     - Restated from the noise bench. A step moves V_top by 0.099 of V_ci at SW1-off (25.11 mV
+       for about 253 mV on the extracted cell), so row 1's 47 uV a step is 475 uV on V_ci. kT/C
+       of the V_ci node is 396 uV at 27 C (runs/equations.md), 432 uV at 85 C, which leaves
+       200 uV for the CI comparator with C_az's sampling. That is the stretch row ci_noise. The
+       bench gives 500 to 594 uV (W30), and C_az's part of it, 416 to 488 uV, is more than
+       twice kT/C_az: the comparator's own noise in its auto-zero loop sets it.
+     - benches/noise.sp, row ci_noise (runs/dm_comparator-schematic.md)
+     - covered
    * - W15 the optimiser sizes the schematic, which the extracted cell does not follow
      - At the committed sizes the schematic cell's staircase ends 32 to 84 mV above V_ref
        (runs/sizing-2026-12-22.md), while the extracted cell ends 14.5 mV or more below it
@@ -515,4 +529,76 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        known. The optimiser counts such a candidate as rejected, so a good candidate can be
        lost, never a bad one taken.
      - runs/sizing-2026-12-22-layout-two-pass.md
+     - listed miss
+   * - W26 the optimiser took the 3sigma statistic as three sigma alone
+     - Found while adding trip_difference, the first row with statistic 3sigma: signoff judges
+       the band mean - 3 sigma to mean + 3 sigma against the limits, the optimiser and two
+       reports judged 3 sigma alone. A trip difference of mean -7 mV and sigma 0.5 mV passed
+       there and misses at signoff.
+     - high
+     - One function, samples.statistic, gives the judged figures to the optimiser, the bench
+       tables and the candidate report; for 3sigma it gives both ends of the band.
+     - tests/test_dm_comparator.py: the band just past -8 and +8 mV misses and just inside
+       passes, and a band whose 3 sigma alone lies inside misses.
+     - covered
+   * - W27 two cells' sizes of one name became one parameter
+     - Found when the noise bench first held both comparators: in the parametric netlists each
+       size is a global .param, and dm_comparator's n1_w and p1_w replaced sa_ci_cell's without
+       a word from ngspice. The CI comparator's gain read 0.34 in the sizer and 55 in signoff.
+     - high
+     - dm_comparator's sizes carry a dm_ prefix, and write_parametric fails when two cells set
+       one name, before it writes anything.
+     - tests/test_netlists.py: a second cell that sets mci_w fails, one with sizes of its own
+       passes, and a bad size writes nothing.
+     - covered
+   * - W28 the acceptance rule took a row's corner from another bench's run
+     - Found when sa_ci_cell's plan gained the noise bench: a row's figures were read at every
+       corner where any bench had run, so a corner that had run ci_steps but not yet the noise
+       bench failed with a KeyError.
+     - medium
+     - A corner row takes a corner only where its own bench has run there.
+     - tests/test_invariants.py: the plan with two benches a corner is accepted, and its corners
+       run worst first.
+     - covered
+   * - W29 dm_comparator's noise is over its stretch budget
+     - The stretch row dm_noise takes 195 uV (0.25 LSB), so that with sampling and 32 steps a
+       conversion stays under 0.5 LSB rms. The bench gives 366 to 514 uV: the auto-zero holds
+       160 to 282 uV, about 1.1 times the hand figure of kT/C_in with the stage's own noise, and
+       the static mode 287 to 486 uV over a 25 MHz stage (runs/dm_comparator-schematic.md).
+     - medium
+     - None yet. The auto-zero part needs C_in near three times larger. The static part falls
+       with a narrower stage, but a delay on the ramp moves the static trip up, and the trip
+       difference (-5.3 mV at worst) has less than 3 mV left. A switched band limit in static
+       mode, with more current in stage 1, is the next attempt.
+     - Row dm_noise (stretch); tests/test_dm_comparator.py holds the bench against the hand
+       figure
+     - listed miss
+   * - W30 the CI comparator's noise is over the restated C_az rule
+     - ci_noise reads 500 to 594 uV against the 200 uV that row 1's per-step budget leaves
+       (W14): a step's threshold noise on V_top comes to about 65 uV at 27 C, 0.083 LSB against
+       0.06 LSB.
+     - medium
+     - None yet. Row 1 is pending with the slice. C_az's sampling is set by the comparator's
+       own noise in its loop, so a larger C_az helps by its square root only; a quieter stage 1
+       or a narrower one in the CI phase are the candidates.
+     - Row ci_noise (stretch), runs/dm_comparator-schematic.md
+     - listed miss
+   * - W31 the autozero bench biases VBN from a stack, not from one replica
+     - Under mismatch the shared bias must carry a tenth of a column device's mismatch. A bank
+       of 100 replicas tripled a run's time, so autozero takes ten devices in series, each ten
+       times as wide as N1's replica. Its VBN lies 4 to 16 mV below one replica's (ss_0C_1v62),
+       and the comparator's currents about 15 % lower than in kickback and noise.
+     - low
+     - None yet; the benches state which bias each takes.
+     - doc/design.md section 5.3
+     - listed miss
+   * - W32 dm_comparator loads V_top with a capacitance that follows V_top
+     - G follows V_top over the span, and P1's gate capacitance changes as P1 turns off. With
+       an ideal charge a step and C_T alone, 33 steps spread by 0.001 LSB; with the comparator
+       on V_top they spread by the figures of runs/dm_vtop_load.md, and with P1 at 4/0.5 um by
+       those of runs/dm_vtop_load-p1-4x0.5.md. This adds to row 1's static share.
+     - medium
+     - P1 is 0.84/0.15 um. The rest comes from the input switch's junctions and the gate's
+       depletion; a larger C_in does not help, since V_top sees the gate through it.
+     - benches/vtop_load.sp, the two reports
      - listed miss

@@ -9,13 +9,12 @@ XSTP P AZD VTOP VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XCIN G P sky130_fd_pr__cap_mim_m3_1 w=8 l=15
 * stage 1, low gain for speed. The cascode keeps O1's swing off the gate, and PCL stops O1
 * just below Y1 so that the cascode never leaves saturation: V_top sees no decision.
-XP1 Y1 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP1 Y1 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 XPC O1 VPC Y1 VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.5
 XN1 O1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2.2
 XPCL VSS VPC O1 VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.5
-XPLC O1 O1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XPLC O1 O1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=3
 XSAZ O1 AZ G VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSAZP O1 AZB G VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * cascode gate, a diode below VDDA
 XPB VPC VPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=5
 XNB VPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.4

@@ -13,7 +13,6 @@ XN1 O1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w={dm_n1_w} l={dm_n_l}
 XPCL VSS VPC O1 VDDA sky130_fd_pr__pfet_01v8 w={dm_pcl_w} l={dm_pcl_l}
 XPLC O1 O1 VDDA VDDA sky130_fd_pr__pfet_01v8 w={dm_plc_w} l={dm_plc_l}
 XSAZ O1 AZ G VSS sky130_fd_pr__nfet_01v8 w={dm_saz_w} l={dm_saz_l}
-XSAZP O1 AZB G VDDA sky130_fd_pr__pfet_01v8 w={dm_sazp_w} l={dm_saz_l}
 * cascode gate, a diode below VDDA
 XPB VPC VPC VDDA VDDA sky130_fd_pr__pfet_01v8 w={dm_pb_w} l={dm_pb_l}
 XNB VPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w={dm_nb_w} l={dm_nb_l}

@@ -83,11 +83,11 @@ def trips(tmp_path_factory):
     text = (ROOT / "benches" / "autozero.sp").read_text()
     own = sample_zero(ngspice.split_deck(text, "benches/autozero.sp"), work / "bench")
 
-    slow = text.replace("1220n {vref - 0.0125 + slope * 800n})", "16220n {vref - 0.0125 + slope / 20 * 16000n})")
+    slow = text.replace("1320n {vref - 0.0125 + slope * 800n})", "16320n {vref - 0.0125 + slope / 20 * 16000n})")
     assert slow != text
-    static = sample_zero(autozero_with("""tran 0.01n 16220n 0 2n
+    static = sample_zero(autozero_with("""tran 0.01n 16320n 0 2n
 let vhalf = v(vdda)[0] / 2
-meas tran t_static when v(comp)=$&vhalf fall=1 td=420n
+meas tran t_static when v(comp)=$&vhalf fall=1 td=520n
 meas tran v_static find v(vtop) at=$&t_static
 let slow_mv = (v_static - v(vref)[0]) * 1000
 echo "slow_static_mv = $&slow_mv"
@@ -95,8 +95,8 @@ echo "slow_static_mv = $&slow_mv"
 
     def yes(level_mv: float) -> bool:
         got = sample_zero(autozero_with(f"""alter VX dc = {level_mv / 1000!r}
-tran 0.01n 365n 0 0.5n
-meas tran comp_held find v(comp) at=360n
+tran 0.01n 465n 0 0.5n
+meas tran comp_held find v(comp) at=460n
 """), work / f"level_{level_mv:+.4f}")
         return got["comp_held"][0] > TT.vdd / 2
 
