@@ -68,7 +68,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - The boundary bench with +-5 mV injected, both signs, no missing code (row
        boundary_missing_code, issue of the slice); the project rows trip_difference (40 samples,
        the band mean +-3 sigma within +-8 mV) and trip_difference_corners on benches/autozero.sp.
-       On the schematic the band is -5.75 to -2.20 mV and the corners -5.34 to -2.66 mV
+       On the schematic the band is -4.93 to -3.98 mV and the corners -5.48 to -3.82 mV
        (runs/dm_comparator-schematic.md). tests/test_dm_comparator.py holds the bench's trips
        against a slow ramp and a bisection that Python runs, and the band just past either limit.
      - partly
@@ -378,7 +378,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - medium
      - The slice stops CLK_CI (or the comparator's bias) after DONE; row 4's supply bench runs
        the whole conversion. The other half of row 4's comparator budget, dm_comparator, holds
-       its 8 uA share through the coarse and fine phases: 3.50 to 5.09 uA at the corners
+       its 8 uA share through the coarse and fine phases: 3.64 to 4.96 uA at the corners
        (row dm_current, runs/dm_comparator-schematic.md).
      - Row analog_current, once the slice exists
      - open
@@ -391,7 +391,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        for about 253 mV on the extracted cell), so row 1's 47 uV a step is 475 uV on V_ci. kT/C
        of the V_ci node is 396 uV at 27 C (runs/equations.md), 432 uV at 85 C, which leaves
        200 uV for the CI comparator with C_az's sampling. That is the stretch row ci_noise. The
-       bench gives 500 to 594 uV (W30), and C_az's part of it, 416 to 488 uV, is more than
+       bench gives 499 to 594 uV (W30), and C_az's part of it, 416 to 488 uV, is more than
        twice kT/C_az: the comparator's own noise in its auto-zero loop sets it.
      - benches/noise.sp, row ci_noise (runs/dm_comparator-schematic.md)
      - covered
@@ -562,19 +562,20 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - covered
    * - W29 dm_comparator's noise is over its stretch budget
      - The stretch row dm_noise takes 195 uV (0.25 LSB), so that with sampling and 32 steps a
-       conversion stays under 0.5 LSB rms. The bench gives 366 to 514 uV: the auto-zero holds
-       160 to 282 uV, about 1.1 times the hand figure of kT/C_in with the stage's own noise, and
-       the static mode 287 to 486 uV over a 25 MHz stage (runs/dm_comparator-schematic.md).
+       conversion stays under 0.5 LSB rms. The bench gives 514 to 559 uV: the auto-zero holds
+       167 to 267 uV, about 1.1 times the hand figure of kT/C_in with the stage's own noise, and
+       the static mode 451 to 528 uV over a stage of about 36 MHz (runs/dm_comparator-schematic.md).
      - medium
      - None yet. The auto-zero part needs C_in near three times larger. The static part falls
        with a narrower stage, but a delay on the ramp moves the static trip up, and the trip
-       difference (-5.3 mV at worst) has less than 3 mV left. A switched band limit in static
-       mode, with more current in stage 1, is the next attempt.
+       difference (-5.5 mV at worst) has less than 3 mV left. A longer floor PLC trades the two,
+       less noise for a larger trip difference; dm_plc_l is a sizing variable. A switched band limit in static mode,
+       with more current in stage 1, is the next attempt.
      - Row dm_noise (stretch); tests/test_dm_comparator.py holds the bench against the hand
        figure
      - listed miss
    * - W30 the CI comparator's noise is over the restated C_az rule
-     - ci_noise reads 500 to 594 uV against the 200 uV that row 1's per-step budget leaves
+     - ci_noise reads 499 to 594 uV against the 200 uV that row 1's per-step budget leaves
        (W14): a step's threshold noise on V_top comes to about 65 uV at 27 C, 0.083 LSB against
        0.06 LSB.
      - medium
@@ -594,11 +595,31 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - listed miss
    * - W32 dm_comparator loads V_top with a capacitance that follows V_top
      - G follows V_top over the span, and P1's gate capacitance changes as P1 turns off. With
-       an ideal charge a step and C_T alone, 33 steps spread by 0.001 LSB; with the comparator
-       on V_top they spread by the figures of runs/dm_vtop_load.md, and with P1 at 4/0.5 um by
-       those of runs/dm_vtop_load-p1-4x0.5.md. This adds to row 1's static share.
+       an ideal charge a step, 33 steps on C_T with the comparator on V_top spread by 0.017 to
+       0.090 LSB over the corners (runs/dm_vtop_load.md), and by 0.28 to 0.39 LSB with P1 at
+       4/0.5 um (runs/dm_vtop_load-p1-4x0.5.md). This adds to row 1's static share of 0.30 LSB.
      - medium
-     - P1 is 0.84/0.15 um. The rest comes from the input switch's junctions and the gate's
-       depletion; a larger C_in does not help, since V_top sees the gate through it.
+     - P1 is 0.84/0.5 um (0.42 um2). The rest comes from the input switch's junctions and the
+       gate's depletion; a larger C_in does not help, since V_top sees the gate through it.
      - benches/vtop_load.sp, the two reports
      - listed miss
+   * - W33 a PMOS on the comparator's gate passed V_top's charge at hot corners
+     - Found by benches/vtop_load.sp at every corner: with P1 at 0.84/0.15 um and SAZ a
+       transmission gate, G rose above VDDA at the top of the span and the first step at
+       fs_85C_1v98 came to 33.3 mV instead of 25.5 mV, a spread of 10 LSB; ff_85C and tt_85C
+       lost less (runs/dm_vtop_load-72238cc.md).
+     - high
+     - P1 at 0.84/0.5 um puts G's zero lower, and SAZ is an NMOS alone. The same bench at the
+       committed sizes (runs/dm_vtop_load.md).
+     - benches/vtop_load.sp at 21 corners
+     - covered
+   * - W34 the autozero bench started each auto-zero from its settled operating point
+     - Found by reasoning when SAZ became an NMOS alone: the bench's first auto-zero began at the
+       operating point that ngspice finds with AZ high, which is the settled state, so a slow
+       auto-zero loop could not show. In the converter the previous conversion leaves G about
+       50 mV off.
+     - medium
+     - The bench runs 40 ns of auto-zero, 60 ns with the plate on V_top 50 mV above V_ref, and
+       then the auto-zero and the conversion.
+     - benches/autozero.sp
+     - covered

@@ -2,8 +2,9 @@
 
 The column slice converts in two steps. A self-adaptive charge-injection cell takes up to 32
 equal charges from the sampled input (the coarse code), and a single-slope ramp on the capacitor
-array finds the rest (the fine code). So far the charge-injection cell, sa_ci_cell, is drawn and
-put through sign-off on its own, with its row 3 still open; the other blocks follow the plan ("Architecture: the column slice and its
+array finds the rest (the fine code). So far the charge-injection cell, sa_ci_cell, and the
+dual-mode comparator, dm_comparator (section 5), are drawn and put through sign-off on their own,
+with row 3 of the first still open; the other blocks follow the plan ("Architecture: the column slice and its
 sizing tool", whose budget sheet is section 1.4). Figures name the run that made them, and the
 design review table follows every finding to its test or run.
 
@@ -509,3 +510,72 @@ about 11 %, so the optimiser ranks candidates on row 3 with about that much nois
 own draw decides (design review W24). On its own layout annotation the twopass best's ci_sigma
 sample 23 aborted in the optimiser's deck form, which signoff's deck ran through (W25).
 
+
+## 5. dm_comparator
+
+### 5.1 Circuit
+Schematic: templates/dm_comparator.spice; sizes: sizing/column_adc.sizes.toml, section
+[dm_comparator]. Ports: VDDA VDDD VSS VTOP VREF VBN AZ CLK_CI SS_EN COMP. COMP is high while
+V_top lies below V_ref, in both modes.
+
+The input capacitor C_in couples V_top to the gate G of stage 1. While AZ is high, its plate P
+sits on VREF and stage 1 is closed on itself (G on O1), and stage 2 likewise (G2 on O2), so both
+store their offsets. AZ falls inside the sample phase: G is released first, then stage 2 and the
+plate switch SR (AZD), and last the transmission gate ST puts P on V_top (AZDB), while VIN still
+drives V_top. From then on G moves by the difference between V_top and V_ref, and nothing
+switches on the input side until the next sample phase.
+
+| device | W/L (um) | role |
+|---|---|---|
+| SR | 0.42/0.15 | plate P to VREF while AZD is high |
+| ST (STN, STP) | 0.84/0.15, 2/0.15 | P to V_top once AZD falls; a transmission gate, since V_top spans 0.7 to 1.5 V |
+| C_in (XCIN) | MIM 8 x 15 | 247 fF; top plate on G |
+| P1 | 0.84/0.5 | stage 1 input, source on VDDA |
+| PC | 1.26/0.5 | stage 1 cascode, gate VPC |
+| PB, NB | 0.42/5, 0.42/4.4 | VPC: a diode below VDDA fed from VBN (about 0.5 uA) |
+| PCL | 1.68/0.5 | clamp: O1 stops just below Y1, so PC never leaves saturation |
+| PLC | 0.42/3 | floor: a weak diode from VDDA that holds stage 1's gain near 10 and keeps O1 off the rail |
+| N1 | 0.84/2.2 | stage 1 sink on VBN, about 2 uA |
+| SAZ | 0.42/0.15 | stage 1 auto-zero, G to O1; NMOS alone, so that no p+ diffusion sits on G |
+| C_c (XCC) | MIM 4 x 4 | 34 fF from O1 to G2 |
+| P2, N2 | 0.84/0.5, 0.84/2.2 | stage 2; O2 is high while V_top lies above V_ref |
+| SAZ2 (N and P) | 0.42/0.15 each | stage 2 auto-zero, G2 to O2 |
+| logic (VDDD) | 0.42/0.15 N, 0.84/0.15 P | three inverters for AZB, AZD, AZDB; the inverter D = not O2; NOR and inverter for EN; a latch of two transmission gates and two inverters |
+| delay | as logic, and K3 0.42/2.2 on VBN | CLK_CI through two inverters to CKD; the second pulls down through K3, so CKD falls a few ns after CLK_CI |
+
+Dynamic mode (SS_EN low): the latch is open while CKD is high and holds from CKD's fall, a few
+nanoseconds into the reset phase, through the rest of it. V_top does not move in the reset phase,
+so COMP then holds the decision on the cycle's last V_top. Static mode (SS_EN high): the latch is
+open and COMP follows stage 2, falling when V_top rises through V_ref on the ramp.
+
+The benches take V_ref = 0.70 V, and VBN from a replica of the CI comparator's N1 at 2.843 uA, as
+ci_steps does.
+
+### 5.2 Reasoning
+- AC coupling: a PMOS pair at 0.7 V common mode has no headroom at 1.62 V, and an NMOS pair at
+  0.7 V leaves its tail no room (architecture section 1.4). The plate switch lets the comparator
+  auto-zero against VREF while V_top tracks VIN.
+- Kickback: V_top is a sampled node, so every charge that a decision sends back through C_in
+  stays there. P1's source sits on VDDA, and the cascode PC keeps O1's swing off P1's drain. In
+  the first version PC's gate sat on VSS, O1 rose above Y1 after a decision, PC left saturation
+  and Y1 followed O1 into P1's gate-drain capacitance. PCL now stops O1 below Y1, with PC's gate
+  on VPC, a diode below VDDA, so that the stack tracks the supply. The crossing step differs from
+  the steps round it by about 1 uV (section 5.4).
+- Dynamic trip: the CI step may end 5 ns before CLK_CI falls (ci_charge_time's 30 ns). With a
+  high-gain stage 1, O1 sat at the rail after each step above V_ref and could not come back in
+  that time, so the dynamic decision came late. The floor PLC holds stage 1's gain near 10,
+  stage 2 takes the rest, and stage 2 is auto-zeroed too, so that it trips at stage 1's own zero.
+  The latch holds from CKD's fall, a few nanoseconds into the reset phase. PLC's length sets
+  the trade between the trip difference and the noise (W29).
+- G stays below VDDA: G's zero lies at VDDA less P1's gate voltage, and G rises by up to 0.8 V
+  above it at the top of the span. With P1 at 0.84/0.15 um (a low threshold) the zero sat high at
+  the hot corners, G rose above VDDA, and the PMOS half of SAZ, a transmission gate then, passed
+  current from G into VDDA: the first step at fs_85C_1v98 came to 33.3 mV instead of 25.5 mV
+  (runs/dm_vtop_load-72238cc.md). P1 at 0.84/0.5 um puts the zero lower, and SAZ is an NMOS
+  alone, which passes the zero at every corner and has no junction that G can forward-bias
+  (design review W33).
+- V_top's load: G follows V_top over the whole span, so P1's gate capacitance, which changes as
+  P1 turns off, loads V_top with a capacitance that follows V_top (W32). P1's gate is
+  0.42 um2.
+- Current: stage 1 and stage 2 about 2 uA each, VPC's branch 0.5 uA: 3.5 to 5 uA at the corners
+  against the 8 uA share of row 4.
