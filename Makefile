@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := sa_ci_cell
 CONFIG := signoff/column_adc.toml
 
-.PHONY: all netlists layout test signoff budget bench size clean
+.PHONY: all netlists layout test signoff budget bench size mc clean
 all: netlists layout signoff
 
 netlists:
@@ -36,6 +36,14 @@ budget:
 bench:
 	@test -n "$(NAME)" || { echo "make bench NAME=<deck of benches/>"; exit 1; }
 	$(PY) -m sizer.cli bench $(NAME) $(ARGS)
+
+# make mc N=40 [NETLIST=schematic]: dm_comparator's trip difference over N mismatch samples
+# (20 to 60, fixed seeds), on signoff's last extraction unless NETLIST says otherwise
+N ?= 40
+NETLIST ?= extracted
+mc:
+	@test "$(N)" -ge 20 -a "$(N)" -le 60 2>/dev/null || { echo "make mc N=20..60"; exit 1; }
+	$(PY) -m sizer.cli bench autozero --samples $(N) --netlist $(NETLIST) --corners tt_27C_1v80
 
 # make size TRIALS=N [ARGS="--passes 3 --around 0.1" or "--storage URL --study NAME --worker I"]:
 # Optuna trials from the committed sizes, on the schematic annotated from the last extraction

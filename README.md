@@ -16,7 +16,8 @@ Other targets: `make netlists` (netlist/*.spice and layout/params.tcl from templ
 sizes), `make layout` (Magic: layout/*.tcl -> build/gds/*.gds), `make signoff`,
 `make budget` (`sizer budget`: the first cut, the noise budget and row 3 by source, from the
 spec file), `make bench NAME=ci_steps` (`sizer bench`, below), `make size TRIALS=N` (`sizer size`,
-below), `make cascode-study` (design
+below), `make mc N=40` (dm_comparator's trip difference over N mismatch samples, 20 to 60, on
+signoff's last extraction; `NETLIST=schematic` for the schematic), `make cascode-study` (design
 review R12, writes runs/cascode_study.md). The scripts in scripts/ write the other reports in
 runs/; each report names its command and commit:
 
@@ -33,9 +34,14 @@ runs/; each report names its command and commit:
 | candidate_signoff.py | sizing candidates through signoff, each on its own layout in a scratch copy, beside the committed sizes |
 | frozen_banks.py | ci_sigma's step sigma with the bias banks frozen against the deck as signoff runs it |
 | transient_tolerance.py | the decks' transient settings against a tight reference; `--confirm 0.5n` compares a maximum step over every corner and sample |
+| bench_report.py | benches at every corner, and their Monte Carlo rows, on the schematic or the last extraction |
 
-The cell's two decks: benches/ci_steps.sp (34 steps over the span, at every corner) and
+The CI cell's two decks: benches/ci_steps.sp (34 steps over the span, at every corner) and
 benches/ci_sigma.sp (4 steps under mismatch, bias lines from banks of 100 replicas).
+dm_comparator's: benches/autozero.sp (residual offset in both modes and the trip difference, at
+every corner and over 40 samples), benches/kickback.sp (V_top's move from a dynamic decision and
+from the static flip) and benches/noise.sp (.noise of both comparators). benches/vtop_load.sp is
+the tool's alone: equal charge steps on C_T with the comparator on V_top.
 
 Run `make test` and `signoff` with the venv active (`source .venv/bin/activate` after
 `.ci/run`, or a venv of your own with `pip install -e '.[test]'`). signoff's fault checks run
@@ -57,7 +63,9 @@ size can be altered. One more worker loads the tt_mm section for mismatch and dr
 that outlives the wall-clock guard fails with the corner, the deck and the candidate named.
 
 ## Sizing
-`sizer size --trials N` sizes sa_ci_cell on the schematic annotated from the last extraction.
+`sizer size --trials N` sizes sa_ci_cell on the schematic annotated from the last extraction;
+`--cell dm_comparator --no-annotation` sizes the comparator on its schematic (its annotation is
+not written yet).
 Optuna's TPE sampler (seeded from the spec file's [optimise] table) proposes the [[variable]]
 entries of the spec file; the first trial of a new study is the committed sizes. Sizes in um are
 snapped to the 0.01 um grid on which the device generators draw W and L, before a candidate runs. Each candidate runs the cell's rows at every corner,
