@@ -623,3 +623,22 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        then the auto-zero and the conversion.
      - benches/autozero.sp
      - covered
+   * - W35 the optimiser ranks dm_comparator's candidates without its noise
+     - The score counts binding rows alone, and dm_noise is a stretch row. Both sizing runs of the
+       cell took a best that trades noise for trip difference: study dm-2026-12-23-b's trial 4
+       gains 0.008 of least margin and raises dm_noise from 559 to 869 uV
+       (runs/sizing-2026-12-23-dm-b.md).
+     - medium
+     - None yet; a best is read against the stretch rows before it is taken, and this one was
+       not taken. A stretch row could enter the score as a tie-break, or the noise could gain a
+       binding row once the lock holds one.
+     - runs/sizing-2026-12-23-dm.md, runs/sizing-2026-12-23-dm-b.md
+     - listed miss
+   * - W36 dm_comparator has no back-annotation
+     - src/sizer/annotate.py reads sa_ci_cell's nodes only, so `sizer size --cell dm_comparator`
+       runs on the bare schematic, as the CI cell did before its repair (W15).
+     - medium
+     - None yet. The cell's figures on its extracted layout are compared with the schematic's
+       in doc/design.md section 5.6.
+     - doc/design.md section 5.6
+     - listed miss

@@ -35,6 +35,7 @@ runs/; each report names its command and commit:
 | frozen_banks.py | ci_sigma's step sigma with the bias banks frozen against the deck as signoff runs it |
 | transient_tolerance.py | the decks' transient settings against a tight reference; `--confirm 0.5n` compares a maximum step over every corner and sample |
 | bench_report.py | benches at every corner, and their Monte Carlo rows, on the schematic or the last extraction |
+| dm_second.py | dm_comparator's noise and trips against the hand figure and the second simulations of its tests |
 
 The CI cell's two decks: benches/ci_steps.sp (34 steps over the span, at every corner) and
 benches/ci_sigma.sp (4 steps under mismatch, bias lines from banks of 100 replicas).

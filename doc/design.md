@@ -579,3 +579,66 @@ ci_steps does.
   0.42 um2.
 - Current: stage 1 and stage 2 about 2 uA each, VPC's branch 0.5 uA: 3.5 to 5 uA at the corners
   against the 8 uA share of row 4.
+
+### 5.3 Benches of the cell
+Each bench is a [[bench]] of signoff/column_adc.toml and runs at every corner on the extracted
+cell. V_top is an ideal source in autozero and the hold capacitor C_T (a 14 x 14 um MIM) in
+kickback, where it must float.
+
+| bench | what it does | figures |
+|---|---|---|
+| autozero | 40 ns of auto-zero, 60 ns with the plate on V_top 50 mV above V_ref (where a conversion leaves it), then the 150 ns auto-zero inside the sample phase. Three CI cycles step V_top down by 25 mV, each step ending 30 ns after CLK_CI rises, to V_ref + VX. Static: SS_EN rises, V_top steps down 12.5 mV and rises at 62.5 uV/ns. Dynamic: eight runs bisect VX between a yes and a no at the end of the third cycle | static_offset_mv, dynamic_offset_mv, trip_difference_mv (dynamic minus static), ia_ua (VDDA over the coarse and fine phases) |
+| kickback | C_T is sampled at V_ref + 110 mV; five 10 ns current pulses take one step's charge each, V_top crosses V_ref in cycle 5, then the ramp moves C_R's bottom plate | kick_dynamic_uv (the deciding step against the two steps before it, extrapolated), kick_static_uv (V_top's rise over the six codes after the flip against the six before) |
+| noise | .noise at the auto-zero point of both comparators: the gate-to-plate voltage while auto-zeroing (the charge the gate keeps, over C_in), and the first stage's output in the compare phase over its gain | dm_az_uv, dm_static_uv, dm_noise_uv; ci_az_uv, ci_static_uv, ci_noise_uv |
+
+The bisection moves a source (VX) rather than a parameter: a reset would draw a new mismatch set
+in the middle of a sample. A bound that never moves voids the run, so a trip outside the
+-20 to 10 mV bracket cannot pass as a figure. The noise band starts at 1/(2 pi T), with T one
+conversion (59 kHz) for dm_comparator and one CI cycle (3.2 MHz) for the CI comparator, because
+slower noise is the same at the auto-zero and at the decision. A resistor holds each floating
+gate at its auto-zero level for the operating point (1 GOhm and 100 MOhm, whose corners lie a
+hundred times below the band), and VBN carries the generator's 10 pF decoupling.
+
+In autozero VBN comes from ten devices in series, each ten times as wide as N1's replica, so
+that under mismatch the shared bias carries a tenth of a column device's mismatch at a tenth of a
+bank's cost. Its VBN lies up to 16 mV below one replica's (design review W31); kickback and noise
+take one replica, as ci_steps does. `make mc N=...` runs autozero's Monte Carlo row with 20 to 60
+samples.
+
+Second simulations (tests/test_dm_comparator.py): the noise against kT/C_in with the stage's
+thermal noise, from the stage's g_m and bandwidth at the same operating point, within 0.8 to 1.9
+times (flicker above 59 kHz, the cascode and the bias devices add about 40 %); and the trips of
+one mismatch sample against a ramp twenty times slower and a bisection that Python runs, one
+transient a level. At the committed sizes the hand figure is 405 uV against the bench's 538 uV
+at tt_27C_1v80, and sample 0's trip difference is -4.54 mV against -3.60 mV from the slow ramp,
+which drops the stage's delay on the ramp (runs/dm_comparator-second.md).
+
+### 5.4 Figures on the schematic
+From runs/dm_comparator-schematic.md (commit 49d1737, 21 corners, 40 samples at tt_27C_1v80):
+
+| row | value | where | limit |
+|---|---|---|---|
+| trip_difference, mean +-3 sigma of 40 samples (mV) | -4.93 to -3.98 (sigma 0.16) | tt_27C_1v80 | -8 to 8 |
+| trip_difference_corners (mV) | -5.48 to -3.82 | ss_85C_1v98 worst | -8 to 8 |
+| dm_current (uA) | 3.64 to 4.96 | ff_85C_1v98 worst | 8 |
+| kick_dynamic (uV) | -1.4 | tt_0C_1v98 worst | +-39 (stretch) |
+| kick_static (uV) | 0.2 | ss_0C_1v98 worst | +-39 (stretch) |
+| dm_noise (uV) | 514 to 559 | ss_0C_1v62 worst | 195 (stretch), missed |
+| ci_noise (uV) | 499 to 594 | sf_85C_1v62 worst | 200 (stretch), missed |
+
+The residual offset is 1.6 to 2.7 mV in static mode and -3.5 to -1.9 mV in dynamic mode: the
+auto-zero switch's charge and the ramp's delay in the first, the CI step's late end in the
+second. Both are the same for every conversion of a column. 33 equal charge steps on C_T with the
+comparator on V_top spread by 0.017 to 0.090 LSB (runs/dm_vtop_load.md).
+
+### 5.5 Sizing through the tool
+The spec file holds five variables of the cell (dm_pb_l, dm_p1_w, dm_n1_w, dm_plc_l, dm_cin_l)
+and the signoff configuration its rows, so `sizer size --cell dm_comparator --no-annotation`
+sizes it over the 21 corners and the 40-sample set of each candidate. The run of study
+dm-2026-12-23-b (6 trials, 81 CPU-minutes, runs/sizing-2026-12-23-dm-b.md) found trial 4 with a
+least margin of +0.323 against the committed +0.315. It takes a shorter floor and a narrower P1,
+which buys the trip difference with noise: dm_noise rises from 559 to 869 uV, because the
+optimiser ranks candidates on the binding rows alone (design review W35). The committed sizes
+stay: the candidate has no layout, and its noise is worse. An earlier run on the previous
+version of the cell (runs/sizing-2026-12-23-dm.md, commit 1a9a668) did the same. The cell has
+no back-annotation yet, so the optimiser sizes its bare schematic.
