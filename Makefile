@@ -4,7 +4,7 @@ PY ?= $(if $(wildcard .venv/bin/python),$(CURDIR)/.venv/bin/python,python3)
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Cells drawn so far (architecture 1.2 lists five).
-DRAWN := sa_ci_cell
+DRAWN := sa_ci_cell dm_comparator
 CONFIG := signoff/column_adc.toml
 
 .PHONY: all netlists layout test signoff budget bench size mc clean

@@ -26,10 +26,10 @@ IBN VSUPB VBNR {ibn}
 XRN VBNR VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.87
 EBN VBN 0 VBNR 0 1
 
-* sample V_ref + 110 mV, auto-zero inside the sample phase, then five CI steps, each taking one
+* sample V_ref + 104 mV, auto-zero inside the sample phase, then five CI steps, each taking one
 * step's charge; V_top crosses V_ref in cycle 5. CLK_CI stops after cycle 12, and SS_EN rises.
 VAZ AZ 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
-VIN VIN 0 {vref + 0.110}
+VIN VIN 0 {vref + 0.104}
 VSMP SMP 0 PWL(0 1 199.5n 1 199.6n 0)
 SSH VIN VTOP SMP 0 swsh
 .model swsh sw vt=0.5 vh=0.1 ron=100 roff=1e12

@@ -34,7 +34,7 @@ set dm_comparator(dm_lg_l) 0.15
 set dm_comparator(dm_lgn_w) 0.42
 set dm_comparator(dm_lgp_w) 0.84
 set dm_comparator(dm_n1_w) 0.84
-set dm_comparator(dm_n2_w) 0.84
+set dm_comparator(dm_n2_w) 1.68
 set dm_comparator(dm_n_l) 2.2
 set dm_comparator(dm_nb_l) 4.4
 set dm_comparator(dm_nb_w) 0.42
@@ -49,7 +49,7 @@ set dm_comparator(dm_pc_l) 0.5
 set dm_comparator(dm_pc_w) 1.26
 set dm_comparator(dm_pcl_l) 0.5
 set dm_comparator(dm_pcl_w) 1.68
-set dm_comparator(dm_plc_l) 3
+set dm_comparator(dm_plc_l) 1.5
 set dm_comparator(dm_plc_w) 0.42
 set dm_comparator(dm_saz_l) 0.15
 set dm_comparator(dm_saz_w) 0.42

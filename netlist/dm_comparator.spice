@@ -13,7 +13,7 @@ XP1 Y1 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 XPC O1 VPC Y1 VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.5
 XN1 O1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2.2
 XPCL VSS VPC O1 VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.5
-XPLC O1 O1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=3
+XPLC O1 O1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1.5
 XSAZ O1 AZ G VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * cascode gate, a diode below VDDA
 XPB VPC VPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=5
@@ -22,7 +22,7 @@ XNB VPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.4
 * while V_top is above V_ref
 XCC O1 G2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XP2 O2 G2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
-XN2 O2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2.2
+XN2 O2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2.2
 XSAZ2 O2 AZD G2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSAZ2P O2 AZDB G2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * auto-zero clocks: the plate moves after the gate is released
