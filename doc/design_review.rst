@@ -68,8 +68,8 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - The boundary bench with +-5 mV injected, both signs, no missing code (row
        boundary_missing_code, issue of the slice); the project rows trip_difference (40 samples,
        the band mean +-3 sigma within +-8 mV) and trip_difference_corners on benches/autozero.sp.
-       On the schematic the band is -4.93 to -3.98 mV and the corners -5.48 to -3.82 mV
-       (runs/dm_comparator-schematic.md). tests/test_dm_comparator.py holds the bench's trips
+       On the extracted cell the band is -6.42 to -5.05 mV and the corners -6.87 to -5.04 mV
+       (signoff, doc/design.md section 5.7; runs/dm_comparator-extracted.md). tests/test_dm_comparator.py holds the bench's trips
        against a slow ramp and a bisection that Python runs, and the band just past either limit.
      - partly
    * - R5 the staircase expected exactly 32 steps
@@ -96,7 +96,9 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - high
      - One active column (ABBABAAB) between dummy columns, 8.96 um plus edges. width_estimate
        uses both spacings.
-     - width_estimate against Magic's width at one point; a case just past 12 um fails.
+     - width_estimate against Magic's width at one point; a case just past 12 um fails. The
+       rule holds in dm_comparator too: C_in and C_c lie on different plates and the cell is
+       12.00 um wide in Magic, DRC clean in signoff. The cap array is still to come.
      - open
    * - R8 row 6 counted row 1's noise again and missed column mismatch
      - Step sizes from one noisy staircase put a 0.25 LSB noise range into DNL. With the static
@@ -378,8 +380,8 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - medium
      - The slice stops CLK_CI (or the comparator's bias) after DONE; row 4's supply bench runs
        the whole conversion. The other half of row 4's comparator budget, dm_comparator, holds
-       its 8 uA share through the coarse and fine phases: 3.64 to 4.96 uA at the corners
-       (row dm_current, runs/dm_comparator-schematic.md).
+       its 8 uA share through the coarse and fine phases: 6.00 to 7.68 uA at the corners on the
+       extracted cell (row dm_current, runs/dm_comparator-extracted.md).
      - Row analog_current, once the slice exists
      - open
    * - W14 the C_az rule rests on the first cut's C_ci
@@ -391,8 +393,8 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        for about 253 mV on the extracted cell), so row 1's 47 uV a step is 475 uV on V_ci. kT/C
        of the V_ci node is 396 uV at 27 C (runs/equations.md), 432 uV at 85 C, which leaves
        200 uV for the CI comparator with C_az's sampling. That is the stretch row ci_noise. The
-       bench gives 499 to 594 uV (W30), and C_az's part of it, 416 to 488 uV, is more than
-       twice kT/C_az: the comparator's own noise in its auto-zero loop sets it.
+       schematic bench gives 499 to 594 uV (W30), and C_az's part of it, 416 to 488 uV, is more
+       than twice kT/C_az: the comparator's own noise in its auto-zero loop sets it.
      - benches/noise.sp, row ci_noise (runs/dm_comparator-schematic.md)
      - covered
    * - W15 the optimiser sizes the schematic, which the extracted cell does not follow
@@ -562,13 +564,15 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - covered
    * - W29 dm_comparator's noise is over its stretch budget
      - The stretch row dm_noise takes 195 uV (0.25 LSB), so that with sampling and 32 steps a
-       conversion stays under 0.5 LSB rms. The bench gives 514 to 559 uV: the auto-zero holds
-       167 to 267 uV, about 1.1 times the hand figure of kT/C_in with the stage's own noise, and
-       the static mode 451 to 528 uV over a stage of about 36 MHz (runs/dm_comparator-schematic.md).
+       conversion stays under 0.5 LSB rms. On the schematic before the last resizing the bench
+       gave 514 to 559 uV (runs/dm_comparator-schematic.md); on the extracted cell at the
+       committed sizes 532 to 594 uV, of which the auto-zero holds 158 to 255 uV, about the hand
+       figure of kT/C_in with the stage's own noise (runs/dm_comparator-extracted.md,
+       runs/dm_comparator-second.md).
      - medium
      - None yet. The auto-zero part needs C_in near three times larger. The static part falls
        with a narrower stage, but a delay on the ramp moves the static trip up, and the trip
-       difference (-5.5 mV at worst) has less than 3 mV left. A longer floor PLC trades the two,
+       difference (-6.9 mV at worst, extracted) has about 1 mV left. A longer floor PLC trades the two,
        less noise for a larger trip difference; dm_plc_l is a sizing variable. A switched band limit in static mode,
        with more current in stage 1, is the next attempt.
      - Row dm_noise (stretch); tests/test_dm_comparator.py holds the bench against the hand
@@ -642,3 +646,16 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        in doc/design.md section 5.6.
      - doc/design.md section 5.6
      - listed miss
+   * - W37 the extracted comparator decided too late for trip_difference
+     - Found by the first signoff run of the drawn cell: the trip difference that was -4.5 mV on
+       the schematic came to -10.06 mV at tt_27C_1v80 and -11.86 mV at ss_85C_1v98 on the
+       extracted cell, the 40-sample band to -10.96 to -9.17 mV, and kickback's crossing cycle
+       made no decision at all. The diffusion and the wiring on O1, O2 and G2 slowed the stages.
+     - high
+     - Ten tries on the extracted layout (runs/dm_extracted_attempts.md); the committed sizes
+       take a shorter floor (dm_plc_l 1.5) and twice N2's current (dm_n2_w 1.68), which costs
+       noise and current. kickback now lands its crossing 10 mV below V_ref. The cell has no
+       back-annotation yet (W36), so the optimiser would not have seen this.
+     - Rows trip_difference and trip_difference_corners on the extracted cell (doc/design.md
+       section 5.7)
+     - covered

@@ -534,11 +534,11 @@ switches on the input side until the next sample phase.
 | PC | 1.26/0.5 | stage 1 cascode, gate VPC |
 | PB, NB | 0.42/5, 0.42/4.4 | VPC: a diode below VDDA fed from VBN (about 0.5 uA) |
 | PCL | 1.68/0.5 | clamp: O1 stops just below Y1, so PC never leaves saturation |
-| PLC | 0.42/3 | floor: a weak diode from VDDA that holds stage 1's gain near 10 and keeps O1 off the rail |
+| PLC | 0.42/1.5 | floor: a weak diode from VDDA that holds stage 1's gain low and keeps O1 off the rail |
 | N1 | 0.84/2.2 | stage 1 sink on VBN, about 2 uA |
 | SAZ | 0.42/0.15 | stage 1 auto-zero, G to O1; NMOS alone, so that no p+ diffusion sits on G |
 | C_c (XCC) | MIM 4 x 4 | 34 fF from O1 to G2 |
-| P2, N2 | 0.84/0.5, 0.84/2.2 | stage 2; O2 is high while V_top lies above V_ref |
+| P2, N2 | 0.84/0.5, 1.68/2.2 | stage 2; O2 is high while V_top lies above V_ref, and N2's 4 uA pulls it down to a yes |
 | SAZ2 (N and P) | 0.42/0.15 each | stage 2 auto-zero, G2 to O2 |
 | logic (VDDD) | 0.42/0.15 N, 0.84/0.15 P | three inverters for AZB, AZD, AZDB; the inverter D = not O2; NOR and inverter for EN; a latch of two transmission gates and two inverters |
 | delay | as logic, and K3 0.42/2.2 on VBN | CLK_CI through two inverters to CKD; the second pulls down through K3, so CKD falls a few ns after CLK_CI |
@@ -577,8 +577,12 @@ ci_steps does.
 - V_top's load: G follows V_top over the whole span, so P1's gate capacitance, which changes as
   P1 turns off, loads V_top with a capacitance that follows V_top (W32). P1's gate is
   0.42 um2.
-- Current: stage 1 and stage 2 about 2 uA each, VPC's branch 0.5 uA: 3.5 to 5 uA at the corners
-  against the 8 uA share of row 4.
+- After extraction: the devices' diffusion and 4 to 5 fF of wiring on each of O1, O2 and G2
+  slowed the dynamic decision, and the first layout's trip difference came to -10 to -12 mV.
+  A shorter floor (0.42/1.5 um, a lower gain) and twice N2's current bring it back inside 8 mV
+  (runs/dm_extracted_attempts.md, design review W37).
+- Current: stage 1 about 2 uA, stage 2 about 4 uA, VPC's branch 0.5 uA: 6.0 to 7.7 uA at the
+  corners on the extracted cell against the 8 uA share of row 4.
 
 ### 5.3 Benches of the cell
 Each bench is a [[bench]] of signoff/column_adc.toml and runs at every corner on the extracted
@@ -609,12 +613,13 @@ Second simulations (tests/test_dm_comparator.py): the noise against kT/C_in with
 thermal noise, from the stage's g_m and bandwidth at the same operating point, within 0.8 to 1.9
 times (flicker above 59 kHz, the cascode and the bias devices add about 40 %); and the trips of
 one mismatch sample against a ramp twenty times slower and a bisection that Python runs, one
-transient a level. At the committed sizes the hand figure is 405 uV against the bench's 538 uV
-at tt_27C_1v80, and sample 0's trip difference is -4.54 mV against -3.60 mV from the slow ramp,
-which drops the stage's delay on the ramp (runs/dm_comparator-second.md).
+transient a level. At the committed sizes the hand figure is 597 uV against the bench's 818 uV
+at tt_27C_1v80, and sample 0's trip difference is -2.07 mV on the schematic against -1.57 mV
+from the slow ramp, which drops the stage's delay on the ramp (runs/dm_comparator-second.md).
 
 ### 5.4 Figures on the schematic
-From runs/dm_comparator-schematic.md (commit 49d1737, 21 corners, 40 samples at tt_27C_1v80):
+From runs/dm_comparator-schematic.md (commit 49d1737, 21 corners, 40 samples at tt_27C_1v80),
+before N2 and the floor were resized for the extracted cell (section 5.6):
 
 | row | value | where | limit |
 |---|---|---|---|
@@ -642,3 +647,53 @@ optimiser ranks candidates on the binding rows alone (design review W35). The co
 stay: the candidate has no layout, and its noise is worse. An earlier run on the previous
 version of the cell (runs/sizing-2026-12-23-dm.md, commit 1a9a668) did the same. The cell has
 no back-annotation yet, so the optimiser sizes its bare schematic.
+
+### 5.6 Layout
+layout/dm_comparator.tcl draws the cell with the kit's device generators from layout/params.tcl.
+It is 12.00 um wide and 43.19 um tall at the committed sizes (Magic's log). At the sizes before
+the last resizing it drew clean at each end of the five sizing variables, one at a time and all
+together (39.1 um tall with every variable at its low end, 45.8 um at its high end); the
+present N2 has drawn clean at its own size only. From the bottom:
+
+| band | holds |
+|---|---|
+| logic | two rows of gate columns in one n-well on VDDD, a VSS tap strip; AZD and AZDB run west to the stage-2 switches and east to the input switches |
+| sinks | N2, then NB and K3 sharing a source |
+| analog PMOS | one n-well on VDDA in a closed n-tap ring: PB (its top gate contact is the VPC line); SAZ2P, P2, PCL, PC, P1, STP; PLC |
+| switches | SAZ2, N1, SAZ, STN, SR |
+| C_c | mirrored, so that its bottom plate (G2) lies over the stage-2 devices; N1 and SAZ2 sit under it |
+| C_in | on top, with nothing under it; VTOP runs up the right edge |
+
+A closed p-tap ring on VSS runs round the cell. VDDA, VDDD, VSS, VBN and AZ leave on the left
+edge, VREF, CLK_CI, SS_EN and COMP on the right, VTOP on metal2 at the top. At the sizes of the first drawing the largest
+couplings that the extraction found into the sampled nodes, beside the two MIMs themselves: G gets 1.51 fF
+from VSS, 0.51 fF from O1 and 0.04 fF from the worst clock; G2 gets 0.53 fF from O2 (their
+risers run 0.44 um apart) and 0.24 fF from AZ, where AZ crosses G2's riser; VTOP gets 0.06 fF
+from AZDB. Wiring adds 100.7 fF in all (signoff's pex figure).
+
+### 5.7 Figures after extraction
+signoff's rows on the extracted cell, from its run on the sizes of commit aa2aa3c (the CI run of
+each later commit repeats them), and the same benches through the sizer's workers on signoff's
+extracted netlist (runs/dm_comparator-extracted.md):
+
+| row | value | where | limit |
+|---|---|---|---|
+| trip_difference, mean +-3 sigma of 40 samples (mV) | -6.42 to -5.05 | tt_27C_1v80 | -8 to 8 |
+| trip_difference_corners (mV) | -6.87 to -5.04 | ss_0C_1v62 worst | -8 to 8 |
+| dm_current (uA) | 6.00 to 7.68 | ff_85C_1v98 worst | 8 |
+| kick_dynamic (uV) | -22.1 | ff_0C_1v62 worst | +-39 (stretch) |
+| kick_static (uV) | 7.4 | sf_85C_1v98 worst | +-39 (stretch) |
+| dm_noise (uV) | 532 to 594 | ss_0C_1v98 worst | 195 (stretch), missed |
+| ci_noise (uV) | 458 to 537 | sf_85C_1v62 worst | 200 (stretch), missed |
+
+The extraction moves the dynamic trip by about 2 mV more than the static one, and the wiring's
+couplings into G (0.5 fF from O1) raise the kick from about 1 uV to some 10 to 20 uV, still
+inside the stretch row. dm_current's margin is 4 %: the price of the faster stage 2.
+
+### 5.8 Crossings
+autozero ran once on the extracted cell at the crossings of studies/dm_crossings.toml, outside CI
+(runs/dm_crossings.md): slow and cold and fast and hot at 1.62 V, capacitors and resistors high
+and low against them. The trip difference lies between -7.05 mV (ss_0C_1v62, rc high) and
+-5.14 mV (ff_85C_1v62, rc low), and VDDA between 5.98 and 7.51 uA, so each crossing holds the
+cell's rows. The static offset rises to 4.8 mV at ss_0C_1v62, where the auto-zero switch's charge
+is largest; it is the same for every conversion of the column.
