@@ -633,11 +633,4 @@ lay::pin COMP 10 m1 [expr {$W - $e}] [expr {$ys3 - 0.1}] $W [expr {$ys3 + 0.1}]
 set plan {}
 foreach v {yt1 yW0 yVDDD yW1 ys3 yS yVBN yA0 yVPC yPgt ybar yA1 yAS yAZ ycc ymim H} { lappend plan $v [format %.3f [set $v]] }
 puts "Y $plan"
-select top cell
-lassign [box values] bx0 by0 bx1 by1
-puts [format "SIZE %.3f x %.3f um (box %.3f %.3f %.3f %.3f)" [magic::i2u [expr {$bx1 - $bx0}]] [magic::i2u [expr {$by1 - $by0}]] \
-    [magic::i2u $bx0] [magic::i2u $by0] [magic::i2u $bx1] [magic::i2u $by1]]
-
-file mkdir $ROOT/build/gds
-gds write $ROOT/build/gds/$CELL.gds
-quit -noprompt
+lay::finish $ROOT $CELL

@@ -282,3 +282,14 @@ proc lay::pin {name n layer x1 y1 x2 y2} {
     uplevel #0 [list label $name FreeSans 0.1 0 0 0 c $full]
     uplevel #0 [list port make $n]
 }
+
+# Cell size to the log, then the GDS
+proc lay::finish {root cell} {
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    puts [format "SIZE %.3f x %.3f um (box %.3f %.3f %.3f %.3f)" [magic::i2u [expr {$bx1 - $bx0}]] \
+        [magic::i2u [expr {$by1 - $by0}]] [magic::i2u $bx0] [magic::i2u $by0] [magic::i2u $bx1] [magic::i2u $by1]]
+    file mkdir $root/build/gds
+    gds write $root/build/gds/$cell.gds
+    quit -noprompt
+}

@@ -449,11 +449,4 @@ lay::pin CLK_CI 11 m1 [expr {$W - $e}] [expr {$yT3 - 0.1}] $W [expr {$yT3 + 0.1}
 set plan {}
 foreach v {yVSS ync yT3 yT2 yT1 ypc yVDDD yr0 yNc yVBN yn_r0 yPc yn_r1 yVDDA yVL yAZR ymim yr1 ych ycpc yVSSt H} { lappend plan $v [format %.3f [set $v]] }
 puts "Y $plan"
-select top cell
-lassign [box values] bx0 by0 bx1 by1
-puts [format "SIZE %.3f x %.3f um (box %.3f %.3f %.3f %.3f)" [magic::i2u [expr {$bx1 - $bx0}]] [magic::i2u [expr {$by1 - $by0}]] \
-    [magic::i2u $bx0] [magic::i2u $by0] [magic::i2u $bx1] [magic::i2u $by1]]
-
-file mkdir $ROOT/build/gds
-gds write $ROOT/build/gds/$CELL.gds
-quit -noprompt
+lay::finish $ROOT $CELL
