@@ -55,3 +55,9 @@ def test_ci_steps_probes_are_ports_of_the_cell():
     probed = bench.probes((ROOT / "benches" / "ci_steps.sp").read_text())
     sources = {"VDA", "VDD"}
     assert {p.upper() for p in probed} - sources <= set(ports)
+
+
+def test_instanced_cells_of_a_deck():
+    text = "* t\nXDM a b dm_comparator\n* XC c sa_ci_cell\nXCI c d sa_ci_cell ; note\nXR e f g h nfet w=1\n"
+    assert bench.instanced(text, ["sa_ci_cell", "dm_comparator", "cap_array"]) == ["sa_ci_cell", "dm_comparator"]
+    assert bench.instanced("* t\nXCI c d sa_ci_cell\n", ["dm_comparator"]) == []

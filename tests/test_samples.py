@@ -88,3 +88,21 @@ def test_garbled_or_missing_figure_fails(tmp_path, text):
     logs = samples.sample_logs(_bench(tmp_path, [1, 2], text=text), "tt_27C_1v80")
     with pytest.raises(SimError):
         samples.per_sample(logs, "step_mv")
+
+
+# the figures that a sampled row's limits judge
+
+def test_statistic_3sigma_gives_both_ends_of_the_band():
+    values = [-4.0, -5.0, -6.0]
+    s = samples.summary(values)
+    assert samples.statistic("3sigma", values) == [pytest.approx(s.mean - 3 * s.sigma), pytest.approx(s.mean + 3 * s.sigma)]
+
+
+def test_statistic_of_one_figure():
+    assert samples.statistic("sigma/mean", [24.0, 26.0]) == [pytest.approx(samples.summary([24.0, 26.0]).relative)]
+
+
+@pytest.mark.parametrize("kind", ["median", None])
+def test_statistic_unknown_fails(kind):
+    with pytest.raises(SimError, match="statistic"):
+        samples.statistic(kind, [1.0, 2.0])
