@@ -563,7 +563,7 @@ ci_steps does.
   the steps round it by about 1 uV (section 5.4).
 - Dynamic trip: the CI step may end 5 ns before CLK_CI falls (ci_charge_time's 30 ns). With a
   high-gain stage 1, O1 sat at the rail after each step above V_ref and could not come back in
-  that time, so the dynamic decision came late. The floor PLC holds stage 1's gain near 10,
+  that time, so the dynamic decision came late. The floor PLC holds stage 1's gain low,
   stage 2 takes the rest, and stage 2 is auto-zeroed too, so that it trips at stage 1's own zero.
   The latch holds from CKD's fall, a few nanoseconds into the reset phase. PLC's length sets
   the trade between the trip difference and the noise (W29).
