@@ -94,7 +94,7 @@ def run_bench_command(args) -> int:
             chosen = [spec.corner(name.strip()) for name in args.corners.split(",") if name.strip()]
         points = [ngspice.Point(c.name, c.process, c.temp, c.vdd) for c in chosen]
         rows = [row for row in spec.rows if row.bench == args.name]
-        shown = [row.figure.split(".", 1)[1] for row in rows]
+        shown = list(dict.fromkeys(row.figure.split(".", 1)[1] for row in rows))
         shown += [f for f in args.figures.split(",") if f and f not in shown]
         if not shown:
             raise sim.SimError(f"no row judges bench {args.name}: name figures with --figures")
