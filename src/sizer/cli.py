@@ -9,7 +9,7 @@ from pathlib import Path
 from . import annotate, bench, budget, netlists, ngspice, passes, sim, spec as specfile
 
 # Cells whose templates exist; the others of architecture 1.2 are not drawn yet.
-BUILT_CELLS = ["sa_ci_cell", "dm_comparator"]
+BUILT_CELLS = ["sa_ci_cell", "dm_comparator", "sample_hold", "cap_array", "column_adc"]
 # Cells whose layout width src/sizer/layout.py estimates
 WIDTH_ESTIMATES = ["sa_ci_cell"]
 
