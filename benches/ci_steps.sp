@@ -109,8 +109,8 @@ while k <= steps
   let t_rise = t_fall + 15n
   let t_before = t_rise - 0.1n
   meas tran vci_end find v(vci) at=$&t_before
-  let level = vci_end + 0.8m
-  meas tran t_settled when v(vci)=$&level fall=1 td=$&t_fall
+  let vci_reset_mv = vci_end * 1000
+  meas tran t_settled when v(vci)=0.8m fall=1 td=$&t_fall
   let reset_ns = (t_settled - t_fall) * 1e9
   let t_after = t_rise + 0.1n
   * CLK_CI's fall also takes TCI low: a step that T_asy has not ended by then is cut, and its
@@ -122,6 +122,7 @@ while k <= steps
   let step_ns = reset_ns + charge_ns
   let vci_off_mv = vci_off * 1000
   echo "treset_ns = $&reset_ns"
+  echo "vci_reset_mv = $&vci_reset_mv"
   echo "tcharge_ns = $&charge_ns"
   echo "step_ns = $&step_ns"
   echo "tci_off_mv = $&vci_off_mv"

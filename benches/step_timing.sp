@@ -63,8 +63,9 @@ VAZ AZ 0 PWL(0 {vdd} {(nsmp - 1) * period + 0.5n} {vdd} {(nsmp - 1) * period + 0
 VSMP SAMPLE 0 PWL(0 {vdd} {nsmp * period - 0.5n} {vdd} {nsmp * period - 0.3n} 0)
 VIN VIN 0 {vref + 0.8}
 
-* The default charge tolerance (10 fC) is 25 mV on C_T (runs/transient_tolerance.md)
-.options reltol=1e-4 chgtol=1e-17
+* The default charge tolerance (10 fC) is 25 mV on C_T. 1e-16 C gives the figures of 1e-17 C
+* within 0.01 mV and 0.01 ns at a quarter less CPU (runs/slice_transient.md)
+.options reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1

@@ -66,8 +66,8 @@ set sample_hold(sh_lgn_w) 0.84
 set sample_hold(sh_lgp_w) 1.68
 set sample_hold(sh_n_w) 4
 set sample_hold(sh_p_w) 8
-set cap_array(ca_l_l) 12
-set cap_array(ca_l_w) 12
+set cap_array(ca_l_l) 13
+set cap_array(ca_l_w) 13
 set cap_array(ca_u) 1.3
 set column_adc(col_hd_w) 0.42
 set column_adc(col_hn_w) 0.42
