@@ -133,8 +133,9 @@ if fewest < 28
   echo "staircase: a column took $&fewest steps, fewer than 28"
   meas tran too_few_steps find v(vtop1) at=-1n
   let void = too_few_steps * 1
+else
+  let spread = (pool_max - pool_min) / 1000 / lsb
+  echo "step_spread_lsb = $&spread"
 end
-let spread = (pool_max - pool_min) / 1000 / lsb
-echo "step_spread_lsb = $&spread"
 .endc
 .end

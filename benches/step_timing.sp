@@ -105,6 +105,9 @@ while k <= steps
 end
 let step_mean = (vtop_end[0] - vtop_end[steps]) / steps * 1000
 echo "step_mv = $&step_mean"
+* the last sample-phase cycle is masked: TCI stays low through its CI phase
+meas tran masked_tci max v(tci) from=165.5n to=199.5n
+echo "masked_tci_v = $&masked_tci"
 
 * run 2: a 100 ns CI phase. Step k (2 to 8): its reset, CLK_CI's fall to V_ci within 0.8 mV of
 * VSS, plus its charge, CLK_CI's rise to TCI's fall. Step 1 follows the masked cycle, which

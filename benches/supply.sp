@@ -57,12 +57,13 @@ XRC VCASR VCASR VXT VSS sky130_fd_pr__nfet_01v8 w={rep_cas_w} l={rep_cas_l} mult
 ECB VCAS 0 VCASR 0 1
 
 * timing plan: sample 200 ns (the last of its four CLK_CI cycles masked), 32 CI cycles, the fine
-* phase from 1810 ns (the ramp steps down 16 codes, then rises 64 codes at 12.5 ns), guard
+* phase from 1810 ns (at 1815 ns the ramp steps down 16 codes, then rises 64 codes at 12.5 ns
+* from 1820 ns), guard
 VCLK CLK_CI 0 PULSE(0 {vdd} 15n 0.2n 0.2n 34.8n 50n 36)
 VAZ AZ 0 PWL(0 {vdd} 150.5n {vdd} 150.7n 0)
 VSMP SAMPLE 0 PWL(0 {vdd} 199.5n {vdd} 199.7n 0)
 VSE SS_EN 0 PWL(0 0 1810n 0 1810.2n {vdd} 2620n {vdd} 2620.2n 0)
-VRA VRAMP 0 PWL(0 {vr0} 1810n {vr0} 1811n {vr0 - 16 * ramp_lsb} 1820n {vr0 - 16 * ramp_lsb}
+VRA VRAMP 0 PWL(0 {vr0} 1815n {vr0} 1816n {vr0 - 16 * ramp_lsb} 1820n {vr0 - 16 * ramp_lsb}
 + 2620n {vr0 + 48 * ramp_lsb} 2700n {vr0 + 48 * ramp_lsb})
 
 * The default charge tolerance (10 fC) is 25 mV on C_T. 1e-16 C gives the figures of 1e-17 C
@@ -83,9 +84,9 @@ let id_ua = -id_mean * 1e6
 echo "ia_ua = $&ia_ua"
 echo "id_ua = $&id_ua"
 
-* V_top's hold: its move from 5 ns after DONE to the end of the ramp, less the ramp's share.
-* The share (C_R over V_top's node) is read on the ramp's first 24 codes: the step down at
-* 1810 ns meets DONE's kick on the column that never trips
+* V_top's hold: its move from 5 ns after DONE to the end of the ramp, less the ramp's share
+* (C_R over V_top's node, read on the step down). The step comes 5 ns after SS_EN, so that
+* it misses DONE's kick on a column that never trips.
 meas tran t_done_32 when v(done)=$&vhalf rise=1
 meas tran t_done_1 when v(done1)=$&vhalf rise=1
 let n32 = 0
@@ -103,8 +104,8 @@ while k <= 32
 end
 echo "steps_top = $&n32"
 echo "steps_one = $&n1"
-meas tran ramp_before find v(vramp) at=1830n
-meas tran ramp_after find v(vramp) at=2130n
+meas tran ramp_before find v(vramp) at=1813n
+meas tran ramp_after find v(vramp) at=1819n
 meas tran ramp_end find v(vramp) at=2615n
 foreach c 32 1
   if $c = 32
@@ -114,8 +115,8 @@ foreach c 32 1
     set node = vtop1
     let t_start = t_done_1 + 5n
   end
-  meas tran top_before find v($node) at=1830n
-  meas tran top_after find v($node) at=2130n
+  meas tran top_before find v($node) at=1813n
+  meas tran top_after find v($node) at=1819n
   meas tran top_start find v($node) at=$&t_start
   meas tran ramp_start find v(vramp) at=$&t_start
   meas tran top_end find v($node) at=2615n

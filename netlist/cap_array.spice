@@ -54,5 +54,5 @@ XD29 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 XD30 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 XD31 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 * C_L, VTOP over VCL, over the devices of the slice
-XCL VTOP VCL sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCL VTOP VCL sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 .ends cap_array

@@ -72,11 +72,35 @@ def probes(bench_text: str) -> set[str]:
 def instanced(bench_text: str, cells: list[str]) -> list[str]:
     """The cells of `cells` that a deck instantiates, in the order given."""
     used = set()
+    joined: list[str] = []
     for line in bench_text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
         words = line.split(";", 1)[0].split()
-        if words and words[0][0] in "xX" and not line.lstrip().startswith("*"):
+        if words and words[0][0] in "xX":
             used.update(w for w in words[1:] if "=" not in w)
     return [c for c in cells if c in used]
+
+
+def needed(root: Path, bench_text: str, cells: list[str]) -> list[str]:
+    """The cells of `cells` that a deck instantiates, with the cells that their templates
+    instantiate in turn (column_adc holds the other four), in the order given."""
+    found: set[str] = set()
+    texts = [bench_text]
+    while texts:
+        for cell in instanced(texts.pop(), cells):
+            if cell not in found:
+                found.add(cell)
+                template = Path(root) / "templates" / f"{cell}.spice"
+                if not template.is_file():
+                    raise sim.SimError(f"{template}: template missing")
+                texts.append(template.read_text())
+    return [c for c in cells if c in found]
 
 
 def inner_probes(bench_text: str) -> list[str]:

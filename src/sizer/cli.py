@@ -110,8 +110,10 @@ def run_bench_command(args) -> int:
         if args.extraction and args.netlist != "annotated":
             raise sim.SimError("--extraction goes with --netlist annotated")
         typical = next(c for c in spec.corners if c.process == "tt")
+        deck_text = (spec.root / "benches" / f"{args.name}.sp")
+        cells = bench.needed(spec.root, deck_text.read_text(), BUILT_CELLS) if deck_text.is_file() else BUILT_CELLS
         figures, drawn, loads = bench.run_corners(
-            spec.root, args.name, points, BUILT_CELLS, args.netlist, args.jobs or None, samples=args.samples,
+            spec.root, args.name, points, cells, args.netlist, args.jobs or None, samples=args.samples,
             mismatch_point=ngspice.Point(typical.name, typical.process, typical.temp, typical.vdd),
             candidate=candidate, extraction=Path(args.extraction) if args.extraction else None)
         print(f"bench {args.name}, {args.netlist} netlists, {len(points)} corners, {loads} model loads")

@@ -366,7 +366,7 @@ class Workers:
         # their committed sizes
         texts = {name: (root / "benches" / f"{name}.sp").read_text() for name in sorted({row.bench for row in plan.rows})}
         sized = netlists.read_sizes(root / "sizing" / "column_adc.sizes.toml")
-        others = sorted({c for text in texts.values() for c in bench.instanced(text, list(sized))} - {plan.cell})
+        others = sorted({c for text in texts.values() for c in bench.needed(root, text, list(sized))} - {plan.cell})
         if others:
             nets = nets + netlists.write_parametric(root, others, self.folder / "netlists")
         self.defaults: dict[str, dict[str, float]] = {}
