@@ -3,6 +3,7 @@ extraction, written as a short report in runs/."""
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -48,7 +49,7 @@ def main() -> int:
         rows = [row for row in spec.rows if row.bench == name]
         shown = list(dict.fromkeys(row.figure.split(".", 1)[1] for row in rows))
         text = (ROOT / "benches" / f"{name}.sp").read_text()
-        shown += [f for f in extra if f not in shown and f"{f} =" in text]
+        shown += [f for f in extra if f not in shown and re.search(rf"(?<!\w){re.escape(f)} =", text)]
         figures, drawn, _ = bench.run_corners(ROOT, name, points, bench.needed(ROOT, text, cli.BUILT_CELLS), args.netlist,
                                               args.jobs or None, run=f"report_{name}_{args.netlist}",
                                               samples=args.samples if any(r.samples for r in rows) else 0,

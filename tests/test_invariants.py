@@ -16,7 +16,7 @@ TT = CORNERS[0]
 
 # figures of a candidate that meets every row of sa_ci_cell everywhere
 GOOD = {"spread_lsb": [0.15], "below_ref_mv": [12.0], "step_mv": [25.0], "step_ns": [30.0], "tcharge_ns": [25.0],
-        "ia_ua": [6.0], "ci_noise_uv": [300.0]}
+        "vci_reset_mv": [0.01], "ia_ua": [6.0], "ci_noise_uv": [300.0]}
 STEPS = [25.0 + 0.1 * (-1) ** k for k in range(40)]   # sigma/mean 0.4 %
 
 
@@ -56,7 +56,8 @@ def judge(stub, order=(), report=None):
 def test_plan_holds_every_row_of_the_cell_at_its_corners():
     p = plan()
     names = [row.name for row in p.rows]
-    assert names == ["ci_step_spread", "ci_step_span", "ci_step_trim", "ci_step_time", "ci_charge_time", "ci_step_sigma",
+    assert names == ["ci_step_spread", "ci_step_span", "ci_step_trim", "ci_step_time", "ci_reset_level", "ci_charge_time",
+                     "ci_step_sigma",
                      "ci_step_sigma_slow",
                      "ci_step_sigma_cell_share", "ci_noise", "ci_cell_current"]
     assert p.corners["ci_step_spread"] == tuple(CORNERS)

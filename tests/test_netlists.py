@@ -6,9 +6,11 @@ from pathlib import Path
 import pytest
 
 from sizer import netlists, sim
+from sizer.cli import BUILT_CELLS
 from sizer.netlists import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
+CELLS = list(BUILT_CELLS)
 
 
 def test_render_replaces_every_parameter():
@@ -82,14 +84,14 @@ def test_unused_size_fails(tmp_path):
     dst = _copy(tmp_path)
     sizes = dst / "sizing" / "column_adc.sizes.toml"
     sizes.write_text(sizes.read_text() + "extra_w = 1.0\n")
-    with pytest.raises(NetlistError, match=r"\[dm_comparator\] sets extra_w"):
-        netlists.build(dst, ["sa_ci_cell", "dm_comparator"])
+    with pytest.raises(NetlistError, match=r"\[column_adc\] sets extra_w"):
+        netlists.build(dst, CELLS)
 
 
 def test_missing_template_fails(tmp_path):
     dst = _copy(tmp_path)
     with pytest.raises(NetlistError, match="template missing"):
-        netlists.build(dst, ["sa_ci_cell", "sample_hold"])
+        netlists.build(dst, ["sa_ci_cell", "bias_generator"])
 
 
 def _two_cells(tmp_path, second: str) -> Path:
@@ -118,8 +120,8 @@ def test_sizes_of_their_own_pass_in_the_parametric_netlists(tmp_path):
 
 def test_committed_netlist_and_params_are_current(tmp_path):
     dst = _copy(tmp_path)
-    netlists.build(dst, ["sa_ci_cell", "dm_comparator"])
-    for rel in ("netlist/sa_ci_cell.spice", "netlist/dm_comparator.spice", "layout/params.tcl"):
+    netlists.build(dst, CELLS)
+    for rel in [f"netlist/{cell}.spice" for cell in CELLS] + ["layout/params.tcl"]:
         assert (dst / rel).read_text() == (ROOT / rel).read_text(), f"{rel} is stale: run make netlists"
 
 
@@ -237,14 +239,14 @@ def test_bad_sizes_fail_for_parametric(tmp_path, change, match):
     sizes = dst / "sizing" / "column_adc.sizes.toml"
     sizes.write_text(change(sizes.read_text()))
     with pytest.raises(NetlistError, match=match):
-        netlists.write_parametric(dst, ["sa_ci_cell", "dm_comparator"])
+        netlists.write_parametric(dst, CELLS)
     assert not (dst / "build").exists()
 
 
 def test_missing_template_fails_for_parametric(tmp_path):
     dst = _copy(tmp_path)
     with pytest.raises(NetlistError, match="template missing"):
-        netlists.write_parametric(dst, ["sa_ci_cell", "sample_hold"])
+        netlists.write_parametric(dst, ["sa_ci_cell", "bias_generator"])
 
 
 # alterparam on the parametric netlist, in ngspice

@@ -72,8 +72,13 @@ def test_project_rows_follow(real):
     slow = real.row("step_sigma_slow_corner")
     assert slow.corners == ("ss_85C_1v62",)
     assert real.corners_of(slow) == (real.corner("ss_85C_1v62"),)
-    assert real.rows[-1].name == "boundary_missing_code"
-    assert real.benches == ("ci_steps", "ci_sigma", "autozero", "kickback", "noise")
+    assert real.rows[-1].name == "hold_difference" and real.row("hold_difference").stretch
+    assert real.benches == ("ci_steps", "ci_sigma", "autozero", "kickback", "noise", "staircase", "step_timing",
+                            "supply")
+    for name in ("ci_reset_level", "step_time_reset"):
+        reset = real.row(name)
+        assert (reset.min, reset.max, reset.stretch) == (-0.8, 0.8, False)
+    assert real.row("ci_reset_level").cell == "sa_ci_cell" and real.row("step_time_reset").cell == "column_adc"
     trip = real.row("trip_difference")
     assert (trip.samples, trip.statistic, trip.min, trip.max) == (40, "3sigma", -8, 8)
     assert trip.bench == "autozero" and trip.cell == "dm_comparator" and not trip.stretch

@@ -28,7 +28,7 @@ runs/; each report names its command and commit:
 | mismatch_breakdown.py | row 3 on the extracted cell split by device group |
 | row3_attempts.py | the row 3 redesign's attempts on the schematic |
 | worker_benchmark.py | the corner workers against one ngspice process a simulation |
-| crossings.py | ci_steps at the crossings of studies/crossings.toml, outside CI |
+| crossings.py | a bench at the crossings of a study's corners (studies/crossings.toml by default), outside CI; `--schematic` for cells not drawn yet |
 | variable_extremes.py | ci_steps with each design variable at an end of its range |
 | sizing_report.py | a sizing study: its trials and CPU time, and its best candidate against the committed sizes |
 | candidate_signoff.py | sizing candidates through signoff, each on its own layout in a scratch copy, beside the committed sizes |
@@ -36,6 +36,7 @@ runs/; each report names its command and commit:
 | transient_tolerance.py | the decks' transient settings against a tight reference; `--confirm 0.5n` compares a maximum step over every corner and sample |
 | bench_report.py | benches at every corner, and their Monte Carlo rows, on the schematic or the last extraction |
 | dm_second.py | dm_comparator's noise and trips against the hand figure and the second simulations of its tests |
+| slice_bias_replicas.py | the slice's bias lines from one mult=100 replica against a bank of 100, under mismatch |
 
 The CI cell's two decks: benches/ci_steps.sp (34 steps over the span, at every corner) and
 benches/ci_sigma.sp (4 steps under mismatch, bias lines from banks of 100 replicas).
@@ -43,6 +44,10 @@ dm_comparator's: benches/autozero.sp (residual offset in both modes and the trip
 every corner and over 40 samples), benches/kickback.sp (V_top's move from a dynamic decision and
 from the static flip) and benches/noise.sp (.noise of both comparators). benches/vtop_load.sp is
 the tool's alone: equal charge steps on C_T with the comparator on V_top.
+The slice's, on its schematic until column_adc is drawn: benches/staircase.sp (row 1: five
+columns through the coarse phase), benches/step_timing.sp (rows 2 and 3: step times with a 100 ns
+CI phase, the mean step with the planned phases) and benches/supply.sp (row 4: one whole
+conversion, and V_top's hold after DONE).
 
 Run `make test` and `signoff` with the venv active (`source .venv/bin/activate` after
 `.ci/run`, or a venv of your own with `pip install -e '.[test]'`). signoff's fault checks run

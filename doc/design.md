@@ -697,3 +697,94 @@ and low against them. The trip difference lies between -7.05 mV (ss_0C_1v62, rc 
 -5.14 mV (ff_85C_1v62, rc low), and VDDA between 5.98 and 7.51 uA, so each crossing holds the
 cell's rows. The static offset rises to 4.8 mV at ss_0C_1v62, where the auto-zero switch's charge
 is largest; it is the same for every conversion of the column.
+
+## 6. The slice on its schematic
+
+### 6.1 Circuit
+Schematics: templates/column_adc.spice, templates/sample_hold.spice and templates/cap_array.spice;
+sizes: sizing/column_adc.sizes.toml, sections [sample_hold], [cap_array] and [column_adc]. The
+slice is not drawn yet, so its rows run on the schematic until it is.
+
+| port | direction | use |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | VDDA feeds both comparators and the switch's n-wells; VDDD the logic and the switch drivers |
+| VIN | in | the pixel level, V_ref to V_ref + 0.8 V |
+| VREF | in | 0.70 V, the dual-mode comparator's reference |
+| VLSBC, VBIAS, VCAS, VBN | in | the CI cell's threshold (trim code 8: 0.2086 V) and the shared bias lines |
+| VCL, VRAMP | in | the bottom plates of C_L and C_R |
+| SAMPLE, AZ, CLK_CI, SS_EN | in | the timing plan's clocks |
+| COMP, DONE | out | the decision, and the coarse-done flag |
+| VTOP, VCI, TCI | out | observation pins for the row benches |
+
+sample_hold is a transmission gate from VIN to V_top (NMOS 7.36/0.15, PMOS 13.46/0.15) with
+half-size dummies on the V_top side and two inverters that drive both gates from SAMPLE.
+cap_array holds C_ci as 4 units and C_R as 9 units of a 1.3 um MIM square (4.4 fF each), placed
+BBBABABABABBB in one column so that both centroids fall on the middle place, with 32 dummy
+units round them on VSS, and C_L, a 12.8 um MIM square on VCL. The slice's own logic:
+
+| block | does |
+|---|---|
+| CI mask | MASKB = NAND(SAMPLE, not AZ): the CI phase between AZ's fall and SAMPLE's fall takes no step |
+| CI clock gate | OFF = NAND(MASKB, DONEB) passes a latch that is open while CLK_CI is low, and CLKG = CLK_CI and not OFF clocks sa_ci_cell |
+| coarse-done latch | a NOR latch: set in a reset phase while COMP is high, or by SS_EN; cleared by SAMPLE |
+| cascode hold | a transmission gate passes VCAS to M_cas's gate while DONE is low; after DONE an NMOS pulls the gate to VSS |
+
+One conversion, with the clocks that the benches use:
+
+| time (ns) | event |
+|---|---|
+| 0 to 150 | SAMPLE and AZ high: V_top tracks VIN; CLK_CI runs, and sa_ci_cell takes a step from VIN in each of the first three cycles |
+| 150.5 | AZ falls at the start of the fourth cycle: dm_comparator leaves its auto-zero and the CI phase of this cycle is masked |
+| 199.5 | SAMPLE falls: V_top holds |
+| 200 + 50 (k - 1) | counted cycle k (1 to 32): 15 ns reset, 35 ns CI phase; dm_comparator decides a few ns after the cycle ends |
+| 1810 | SS_EN rises: DONE sets in every column still converting (n_ci = 32), and dm_comparator goes static |
+| 1815 to 2620 | VRAMP steps down 16 codes, then rises 64 codes of 12.5 ns from 1820 ns |
+
+### 6.2 Reasoning
+- The mask (design review R14). Each CI step in the sample phase draws about 10 fC from V_top
+  through the sample switch. Without the mask the switch would need 13 kOhm at every input and
+  corner; the transmission gate's dead zone near 0.9 V at ss_0C_1v62 makes that a bootstrapped
+  switch. With the fourth cycle masked, V_top has from the end of the third cycle's step to
+  SAMPLE's fall, about 55 ns, to settle. The study runs/sample_switch.md sized the switch for that:
+  the first cut (4 and 8 um) left 1.03 LSB at ss_0C_1v62, and 7.36/13.46 um, 23.2 kOhm at worst,
+  leaves at most 0.049 LSB; without the mask the same switch would leave 2.97 LSB. SW2 and
+  the CI comparator's auto-zero stay on through the masked cycle, so step 1 follows a longer
+  reset than the others; the staircase measures it with them.
+- AZ's fall marks the masked cycle, so the mask needs no port of its own, and dm_comparator gets
+  the whole last cycle to settle on V_top before its first decision.
+- The clock gate changes only while CLK_CI is low, so DONE or SAMPLE can never cut a CI phase
+  short. CLK_CI runs on unchanged in dm_comparator, which decides at the end of every cycle.
+- DONE is set while COMP holds a decision. dm_comparator's latch follows stage 2 through the CI
+  phase and holds from CKD's fall through the reset phase; V_top falls monotonically in a step,
+  so COMP cannot show a yes that the held decision undoes. The set input is gated by CLK_CI, so
+  it ends one gate after CLK_CI rises, before COMP can open again. SS_EN sets DONE in a column
+  that never tripped: that is the end of cycle 32 and n_ci = 32 (C1).
+- After DONE, sa_ci_cell stays in its reset phase: SW2 holds V_ci on VSS and the CI comparator
+  sits in its auto-zero, so it draws no post-trip current through the fine phase (W13). M_cas's
+  gate goes to VSS, so X cannot keep drawing charge from C_T in subthreshold (R18).
+- C_R follows from the weight. One fine code must move V_top by s/32, so
+  V_ramp_lsb = s C_T / (32 C_R). With C_R = 39.3 fF and C_T about 400 fF, a ramp code is 7.9 mV
+  and the 64 codes take 0.51 V. C_ci in four units comes to 17.5 fF, a little more than the
+  single 2.7 um square of ci_steps, and the V_lsbc trim takes up the difference.
+- C_L sets V_top's node to the C_T of ci_steps (a 14 x 14 um MIM, 400 fF). sa_ci_cell's sizes
+  carry its extracted node capacitances (section 4.1), so on the schematic its step is smaller than
+  after extraction: 22.0 mV at tt on the slice, against about 25 mV on the extracted cell.
+  Rows 1 to 4 judge a spread, a time, a ratio and a current, not the step itself.
+
+### 6.3 Benches
+| bench | rows | does |
+|---|---|---|
+| staircase | 1 step_uniformity | five columns at V_ref + 0.8 V - (0.1, 0.3, 0.5, 0.7, 0.9) s, trim code 8, through the coarse phase; V_top at the end of each cycle; a step counts while DONE was low in its CI phase; prints each column's step count and spread, each step, and the spread over all steps taken. A column with fewer than 28 steps is an error |
+| step_timing | 2 step_time, 3 step_sigma, step_sigma_slow_corner, step_time_reset | run 1: the planned 15/35 ns phases, 8 steps from the top, the mean step, the charge times and TCI through the masked cycle; run 2: a 100 ns CI phase, each step's reset (CLK_CI's fall to V_ci within 0.8 mV of VSS) plus its charge, and V_ci at the end of each reset (R20) |
+| supply | 4 analog_current, hold_difference | one whole conversion at the top of the span: mean VDDA and VDDD currents; a second column on its own supplies trips after one step, and V_top's hold from DONE to the end of the ramp is read on both (R18) |
+
+The bias lines come from one replica each with mult=100 at one replica's current: the kit's models
+divide the mismatch by sqrt(w l mult) and leave the current alone, so the line has a tenth of a
+column device's mismatch at the cost of one device, where ci_sigma's banks of 100 cost 80 % of a
+run (runs/slice_bias_replicas.md). The three decks take chgtol = 1e-16 C, which gave the figures
+of 1e-17 C within 0.01 mV and 0.01 ns at a quarter less CPU (runs/slice_transient.md).
+
+tests/test_slice_decks.py runs each deck's control block on synthetic waveforms and holds each
+figure to a hand figure: step spread and step counts, the short-column error, charge and reset
+times of an RC reset, V_ci at the end of the reset, the mean currents of a resistive load, and the
+hold of a V_top that follows the ramp with a known droop.
