@@ -73,6 +73,9 @@ VSMP SAMPLE 0 PWL(0 {vdd} 199.5n {vdd} 199.7n 0)
 * within 0.01 mV and 0.01 ns at a quarter less CPU (runs/slice_transient.md)
 .options reltol=1e-4 chgtol=1e-16
 
+* only the nets that the control block reads: a run of five columns keeps 650 MB of waveforms
+* otherwise
+.save v(vdda) v(vtop1) v(done1) v(vtop2) v(done2) v(vtop3) v(done3) v(vtop4) v(done4) v(vtop5) v(done5)
 .control
 set num_threads=1
 tran 0.01n 1805n 0 0.5n

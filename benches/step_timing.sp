@@ -67,6 +67,8 @@ VIN VIN 0 {vref + 0.8}
 * within 0.01 mV and 0.01 ns at a quarter less CPU (runs/slice_transient.md)
 .options reltol=1e-4 chgtol=1e-16
 
+* only the nets that the control block reads
+.save v(vdda) v(vtop) v(vci) v(tci) v(vbias) v(vbn) v(vcas)
 .control
 set num_threads=1
 let steps = 8

@@ -70,6 +70,8 @@ VRA VRAMP 0 PWL(0 {vr0} 1815n {vr0} 1816n {vr0 - 16 * ramp_lsb} 1820n {vr0 - 16 
 * within 0.01 mV and 0.01 ns at a quarter less CPU (runs/slice_transient.md)
 .options reltol=1e-4 chgtol=1e-16
 
+* only the nets and currents that the control block reads
+.save v(vdda) v(vtop) v(vtop1) v(done) v(done1) v(vramp) i(vda) i(vdd)
 .control
 set num_threads=1
 tran 0.01n 2700n 0 0.5n
