@@ -64,10 +64,11 @@ ICB VSUPB VCASR {ibias}
 XRC VCASR VCASR VXT VSS sky130_fd_pr__nfet_01v8 w={rep_cas_w} l={rep_cas_l} mult=100
 ECB VCAS 0 VCASR 0 1
 
-* clocks: four sample-phase cycles, the last one masked, then 32 counted cycles
+* clocks: four sample-phase cycles, the last one masked, then 32 counted cycles. SAMPLE falls
+* 5 ns before the masked cycle ends, so that the switch's charge is on V_top at the first reading.
 VCLK CLK_CI 0 PULSE(0 {vdd} 15n 0.2n 0.2n 34.8n 50n)
 VAZ AZ 0 PWL(0 {vdd} 150.5n {vdd} 150.7n 0)
-VSMP SAMPLE 0 PWL(0 {vdd} 199.5n {vdd} 199.7n 0)
+VSMP SAMPLE 0 PWL(0 {vdd} 195n {vdd} 195.2n 0)
 
 * The default charge tolerance (10 fC) is 25 mV on C_T. 1e-16 C gives the figures of 1e-17 C
 * within 0.01 mV and 0.01 ns at a quarter less CPU (runs/slice_transient.md)

@@ -57,10 +57,11 @@ XRC VCASR VCASR VXT VSS sky130_fd_pr__nfet_01v8 w={rep_cas_w} l={rep_cas_l} mult
 ECB VCAS 0 VCASR 0 1
 
 * clocks: CLK_CI runs from t = 0; AZ falls at the start of the last sample cycle (its CI phase
-* is masked) and SAMPLE at its end, so the first counted cycle starts at nsmp * period
+* is masked) and SAMPLE 5 ns before its end, so the first counted cycle starts at nsmp * period
+* with the switch's charge already on V_top
 VCLK CLK_CI 0 PULSE(0 {vdd} 15n 0.2n 0.2n {period - 15.2n} {period})
 VAZ AZ 0 PWL(0 {vdd} {(nsmp - 1) * period + 0.5n} {vdd} {(nsmp - 1) * period + 0.7n} 0)
-VSMP SAMPLE 0 PWL(0 {vdd} {nsmp * period - 0.5n} {vdd} {nsmp * period - 0.3n} 0)
+VSMP SAMPLE 0 PWL(0 {vdd} {nsmp * period - 5n} {vdd} {nsmp * period - 4.8n} 0)
 VIN VIN 0 {vref + 0.8}
 
 * The default charge tolerance (10 fC) is 25 mV on C_T. 1e-16 C gives the figures of 1e-17 C

@@ -56,12 +56,12 @@ ICB VSUPB VCASR {ibias}
 XRC VCASR VCASR VXT VSS sky130_fd_pr__nfet_01v8 w={rep_cas_w} l={rep_cas_l} mult=100
 ECB VCAS 0 VCASR 0 1
 
-* timing plan: sample 200 ns (the last of its four CLK_CI cycles masked), 32 CI cycles, the fine
+* timing plan: sample 195 ns (the last of its four CLK_CI cycles masked), 32 CI cycles, the fine
 * phase from 1810 ns (at 1815 ns the ramp steps down 16 codes, then rises 64 codes at 12.5 ns
 * from 1820 ns), guard
 VCLK CLK_CI 0 PULSE(0 {vdd} 15n 0.2n 0.2n 34.8n 50n 36)
 VAZ AZ 0 PWL(0 {vdd} 150.5n {vdd} 150.7n 0)
-VSMP SAMPLE 0 PWL(0 {vdd} 199.5n {vdd} 199.7n 0)
+VSMP SAMPLE 0 PWL(0 {vdd} 195n {vdd} 195.2n 0)
 VSE SS_EN 0 PWL(0 0 1810n 0 1810.2n {vdd} 2620n {vdd} 2620.2n 0)
 VRA VRAMP 0 PWL(0 {vr0} 1815n {vr0} 1816n {vr0 - 16 * ramp_lsb} 1820n {vr0 - 16 * ramp_lsb}
 + 2620n {vr0 + 48 * ramp_lsb} 2700n {vr0 + 48 * ramp_lsb})
@@ -86,7 +86,7 @@ let id_ua = -id_mean * 1e6
 echo "ia_ua = $&ia_ua"
 echo "id_ua = $&id_ua"
 
-* V_top's hold: its move from 5 ns after DONE to the end of the ramp, less the ramp's share
+* V_top's hold: its move from 3 ns after DONE to the end of the ramp, less the ramp's share
 * (C_R over V_top's node, read on the step down). The step comes 5 ns after SS_EN, so that
 * it misses DONE's kick on a column that never trips.
 meas tran t_done_32 when v(done)=$&vhalf rise=1
@@ -112,10 +112,10 @@ meas tran ramp_end find v(vramp) at=2615n
 foreach c 32 1
   if $c = 32
     set node = vtop
-    let t_start = t_done_32 + 5n
+    let t_start = t_done_32 + 3n
   else
     set node = vtop1
-    let t_start = t_done_1 + 5n
+    let t_start = t_done_1 + 3n
   end
   meas tran top_before find v($node) at=1813n
   meas tran top_after find v($node) at=1819n
