@@ -93,8 +93,8 @@ def test_templates(real):
     assert list(real.templates) == ["sa_ci_cell", "dm_comparator", "sample_hold", "cap_array", "column_adc"]
     assert real.templates["sa_ci_cell"] == ROOT / "templates" / "sa_ci_cell.spice"
     assert real.templates["sa_ci_cell"].is_file()
-    assert real.templates["dm_comparator"].is_file()
-    assert real.missing_templates() == ["sample_hold", "cap_array", "column_adc"]
+    assert all(path.is_file() for path in real.templates.values())
+    assert real.missing_templates() == []
 
 
 def test_variables(real):
