@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sizer import bench
+from sizer import bench, sim
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = sorted((ROOT / "benches").glob("*.sp"))
@@ -61,3 +61,23 @@ def test_instanced_cells_of_a_deck():
     text = "* t\nXDM a b dm_comparator\n* XC c sa_ci_cell\nXCI c d sa_ci_cell ; note\nXR e f g h nfet w=1\n"
     assert bench.instanced(text, ["sa_ci_cell", "dm_comparator", "cap_array"]) == ["sa_ci_cell", "dm_comparator"]
     assert bench.instanced("* t\nXCI c d sa_ci_cell\n", ["dm_comparator"]) == []
+
+
+def test_an_instance_continued_on_a_second_line_is_found():
+    text = "* t\nXCOL a b c\n+ d e column_adc\n*+ f sa_ci_cell\n"
+    assert bench.instanced(text, ["sa_ci_cell", "column_adc"]) == ["column_adc"]
+
+
+def test_needed_follows_the_slice_into_its_cells():
+    cells = ["sa_ci_cell", "dm_comparator", "sample_hold", "cap_array", "column_adc"]
+    for name in ("staircase", "step_timing", "supply"):
+        assert bench.needed(ROOT, (ROOT / "benches" / f"{name}.sp").read_text(), cells) == cells
+    assert bench.needed(ROOT, (ROOT / "benches" / "ci_steps.sp").read_text(), cells) == ["sa_ci_cell"]
+    assert bench.needed(ROOT, (ROOT / "benches" / "noise.sp").read_text(), cells) == ["sa_ci_cell", "dm_comparator"]
+
+
+def test_needed_fails_on_a_cell_without_its_template(tmp_path):
+    (tmp_path / "templates").mkdir()
+    (tmp_path / "templates" / "top.spice").write_text(".subckt top a\nXI a inner\n.ends top\n")
+    with pytest.raises(sim.SimError, match="inner.spice: template missing"):
+        bench.needed(tmp_path, "* t\nXT a top\n", ["top", "inner"])
