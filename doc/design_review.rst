@@ -78,8 +78,11 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - medium
      - The staircase prints each column's step count and takes the spread over the steps taken.
        Fewer than 28 steps is an error.
-     - The bench's own test on recorded waveforms with 31 and with 27 steps.
-     - open
+     - tests/test_slice_decks.py runs benches/staircase.sp's control block on synthetic
+       waveforms: a column of 31 steps is measured over its 31 steps, one of 28 is measured, and
+       one of 27 makes the run fail with no step_spread_lsb. The waveforms are written by the test,
+       not recorded from a simulation.
+     - covered
    * - R6 trnoise does not repeat
      - The same candidate, scored twice in one worker, moved row 1 by about 0.035 LSB, so the
        seeded study did not replay.
@@ -166,10 +169,14 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        -38.3 mV (49 LSB) with the plan's 185 kOhm switch.
      - high
      - TCI is masked in the last sample-phase cycle, or the sample switch holds 13 kOhm or less
-       at every input and corner.
-     - The sample_tracking row's bench with CLK_CI as in use, at every corner, with mismatch at
-       the slow corner.
-     - open (sample_tracking pending)
+       at every input and corner. The slice masks it: column_adc's clock gate keeps sa_ci_cell in
+       its reset from AZ's fall to SAMPLE's (doc/design.md, section 6.2), and the switch is sized
+       for the 55 ns that this leaves.
+     - runs/sample_switch.md: the committed switch (7.36/13.46 um) leaves at most 0.049 LSB at
+       ss_0C_1v62 with the mask and 2.97 LSB without it; its largest resistance is 23.2 kOhm.
+       step_timing prints TCI through the masked cycle: under 0.1 mV at every corner
+       (runs/slice-schematic.md). The sample_tracking row's bench is still to come.
+     - partly (sample_tracking pending)
    * - R15 the cascode runs out of headroom at the bottom of the span
      - 32 steps from V_ref + 0.8 V at ff_85C_1v98: the step falls from 28.28 to 28.03 mV near
        V_ref, 0.34 LSB against row 1's static share of 0.30. The 8-step bench reads 0.0077 LSB.
@@ -202,6 +209,18 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - signoff's fault check of aggregation_swaps_min_max passes: with the patch,
        tests/test_aggregate.py fails with "not the worst corner". Its pending row is gone.
      - covered
+   * - R18 V_top droops after DONE by an amount that follows the code
+     - CLK_CI held low after DONE at ff_85C_1v98 on the extracted cell: X floats and M_cas charges
+       it from C_T in subthreshold. V_top loses 0.94 mV by 2000 ns after DONE at n = 1 and
+       0.60 mV at n = 32, so the top carry's DNL moves by -0.17 LSB.
+     - high
+     - DONE pulls the column's VCAS to VSS through its own switch (column_adc's cascode hold).
+     - The supply bench holds V_top from DONE to the end of the ramp at n = 1 and n = 32, at every
+       corner, and the stretch row hold_difference takes their difference: within 0.044 LSB at
+       17 corners on the schematic, and missed at the four 85C_1v62 corners by the sample switch's
+       leak (W39), not by the cascode (runs/slice-schematic.md, runs/slice_hold_leak.md). The
+       extracted slice is not drawn yet.
+     - partly (W39)
    * - R19 a zero-limit row is scored in its own unit
      - ci_step_span (min 0 mV) was normalised by 1, so a 0.6 mV miss weighed 0.60 against a spread
        47 % over its limit weighing 0.47. Five of the first sizing run's seven pruned trials went
@@ -214,13 +233,28 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        test_zero_limit_just_past_and_just_inside; tests/test_spec.py cases zero_limit_no_scale,
        scale_of_no_row, scale_zero and scale_text
      - covered
+   * - R20 ci_step_time cannot fail on the reset
+     - The reset was timed against V_ci's own value 0.1 ns before the CI phase, so step_ns could
+       not pass 49.7 ns. With SW2 at L = 10 um V_ci ended the reset 14 to 47 mV above VSS while
+       treset_ns stayed under 14.9 ns.
+     - high
+     - ci_steps and step_timing time the reset to V_ci within 0.8 mV of VSS, and print V_ci at
+       the end of each reset. The rows ci_reset_level (sa_ci_cell) and step_time_reset
+       (column_adc) hold it within 0.8 mV of VSS.
+     - tests/test_slice_decks.py: an RC reset of 2 ns gives the hand reset time and V_ci, and one
+       of 3 ns leaves V_ci at 1.7 mV and voids the run. On the schematic slice V_ci ends every
+       reset within 0.0007 mV of VSS (runs/slice-schematic.md); ci_reset_level runs on the
+       extracted cell in CI. step_time_reset stays under the locked pending row step_time* until
+       the slice is drawn.
+     - covered
    * - C1 near the top of the span the coarse phase can end with no coarse code
      - 32 steps of 25 mV from V_ref + 797.5 mV leave V_top = V_ref - 2.5 mV, above a dynamic
        trip 5 mV below V_ref, so the comparator never says yes. Checked by arithmetic; not
        simulated.
      - high
      - The coarse-done latch sets at the end of cycle 32 and takes n_ci = 32 whatever the
-       comparator decides (doc/design.md, section 2).
+       comparator decides (doc/design.md, section 2). column_adc's latch is set by SS_EN, which
+       rises when cycle 32 ends (doc/design.md, section 6.2).
      - Binding project row top_of_span_coarse_code: DONE high and n_ci = 32.
      - open (pending)
    * - C2 no row tests sampling in the switch's dead zone
@@ -379,11 +413,13 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        phase, the cell would draw more than its 8 uA share of row 4.
      - medium
      - The slice stops CLK_CI (or the comparator's bias) after DONE; row 4's supply bench runs
-       the whole conversion. The other half of row 4's comparator budget, dm_comparator, holds
+       the whole conversion. column_adc's clock gate holds sa_ci_cell in its reset after DONE. The other half of row 4's comparator budget, dm_comparator, holds
        its 8 uA share through the coarse and fine phases: 6.00 to 7.68 uA at the corners on the
        extracted cell (row dm_current, runs/dm_comparator-extracted.md).
-     - Row analog_current, once the slice exists
-     - open
+     - Row analog_current on the slice's schematic: 12.8 to 13.8 uA over a whole conversion at
+       the 21 corners, against 20 uA (runs/slice-schematic.md). The extracted slice is not
+       drawn yet.
+     - covered on the schematic
    * - W14 the C_az rule rests on the first cut's C_ci
      - Found by the fresh review, by reasoning: the rule C_az >= 60 fF assumes 0.47 mV on V_ci
        with C_ci = 40 fF. With a 17.4 fF MIM and M_ci's channel the referral from V_ci to V_top
@@ -659,3 +695,31 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - Rows trip_difference and trip_difference_corners on the extracted cell (doc/design.md
        section 5.7)
      - covered
+   * - W38 the slice's bias lines come from one replica with mult=100
+     - A bank of 100 replicas costs 41 s of a step_timing sample against 11 s with one replica
+       at mult=100. The kit's models divide the mismatch by sqrt(w l mult), so the mult replica
+       carries one draw scaled by a tenth, where a bank carries the mean of 100 draws. The two
+       have the same spread, but a check of 20 samples at tt_27C_1v80 set at 20 % between the
+       forms' line sigmas missed on VBN (0.72 of the bank's; VBIAS 0.83, VCAS 1.15).
+     - low
+     - None needed for the rule, which asks a tenth of a column device's mismatch: sample by
+       sample the mult lines move by a tenth of a single replica's move, within the echo's
+       rounding. The step's sigma/mean is 0.504 % with mult=100 and 0.464 % with banks (0.04 %
+       apart, against 0.05 % allowed). Twenty samples know a sigma to about 16 %, so more
+       samples would settle the lines' check.
+     - runs/slice_bias_replicas.md
+     - listed miss
+   * - W39 the sample switch's PMOS leaks V_top up at the top of the span
+     - Found by the supply bench: with SAMPLE low the PMOS's gate sits on VDDD, 0.12 V above a
+       1.5 V input at 1.62 V. At ff_85C_1v62 the top column's V_top gains 5.05 mV through the
+       fine phase, hold_difference reads -6.51 LSB, and fs_85C_1v62, tt_85C_1v62 and
+       sf_85C_1v62 miss the stretch row too. The error grows toward the top of the span, so it
+       follows the code.
+     - high
+     - None yet. A 1 um PMOS leaves 0.77 mV and V_ref = 0.60 V leaves 0.38 mV
+       (runs/slice_hold_leak.md), but the PMOS carries the mid-span dead zone at ss_0C_1v62 and
+       V_ref sets the cascode's headroom (R15). The switch is to be redesigned with the
+       sample_tracking and boundary rows (a series switch with its middle node held, or a
+       bootstrapped NMOS).
+     - Stretch row hold_difference on the supply bench (runs/slice-schematic.md)
+     - listed miss

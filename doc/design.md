@@ -3,10 +3,12 @@
 The column slice converts in two steps. A self-adaptive charge-injection cell takes up to 32
 equal charges from the sampled input (the coarse code), and a single-slope ramp on the capacitor
 array finds the rest (the fine code). So far the charge-injection cell, sa_ci_cell, and the
-dual-mode comparator, dm_comparator (section 5), are drawn and put through sign-off on their own,
-with row 3 of the first still open; the other blocks follow the plan ("Architecture: the column slice and its
-sizing tool", whose budget sheet is section 1.4). Figures name the run that made them, and the
-design review table follows every finding to its test or run.
+dual-mode comparator, dm_comparator (section 5), are drawn and put through sign-off on their own.
+The slice around them (section 6) exists as a schematic, with the sample switch, the capacitor
+array and the coarse-done latch, and rows 1 to 4 run on it. The layouts follow the plan
+("Architecture: the column slice and its sizing tool", whose budget sheet is section 1.4).
+Figures name the run that made them, and the design review table follows every finding to its
+test or run.
 
 ## 1. sa_ci_cell
 
@@ -788,3 +790,42 @@ tests/test_slice_decks.py runs each deck's control block on synthetic waveforms 
 figure to a hand figure: step spread and step counts, the short-column error, charge and reset
 times of an RC reset, V_ci at the end of the reset, the mean currents of a resistive load, and the
 hold of a V_top that follows the ramp with a known droop.
+
+### 6.4 Figures on the schematic
+From runs/slice-schematic.md (sizer's workers, 21 corners, and 40 mismatch samples at
+tt_27C_1v80) and runs/slice-schematic-slow.md (40 samples at ss_85C_1v62):
+
+| row | value | where | limit |
+|---|---|---|---|
+| 1 step_uniformity (LSB) | 0.21 to 0.59 | ss_0C_1v62 worst | 1.0 |
+| 2 step_time (ns) | 15.7 to 20.2 | ss_85C_1v62 worst | 50 |
+| 3 step_sigma (sigma/mean) | 0.617 % | tt_27C_1v80 | 1 % |
+| step_sigma_slow_corner (sigma/mean) | see runs/slice-schematic-slow.md | ss_85C_1v62 | 1 % |
+| 4 analog_current (uA) | 12.8 to 13.8 | fs_0C_1v98 worst | 20 |
+| step_time_reset (mV) | within 0.0007 of VSS | tt_85C_1v98 | +-0.8 |
+| hold_difference (LSB) | -6.51 to 0.044 | ff_85C_1v62 worst | +-0.05 (stretch), missed at the four 85C_1v62 corners |
+
+Every column takes 32 steps of 21.3 to 23.0 mV. VDDD draws 0.7 to 5.0 uA, most at ff_85C_1v98. TCI stays below 0.1 mV through the masked cycle at every corner.
+
+The first run read V_top 0.4 ns after SAMPLE fell, before the switch had opened at the slow
+corners, so step 1 took the switch's charge as well: 27 to 30 mV at ss_0C_1v62 and a spread of
+7.6 LSB. SAMPLE now falls 5 ns before the masked cycle ends, and step 1 is like the others.
+
+V_top's hold misses only where VIN sits 0.12 V below VDDD: at 1.62 V and 85 C the switch's PMOS
+leaks from VIN into V_top, and the top column gains 5.05 mV through the fine phase at
+ff_85C_1v62 (runs/slice_hold_leak.md). A 1 um PMOS cuts that to 0.77 mV, and V_ref = 0.60 V to
+0.38 mV. The error follows the code, so it belongs to row 6 and to sample_tracking; it stays a
+listed miss until the switch is redesigned with those rows (design review W39). Elsewhere the part
+of the hold that follows the code is under 0.044 LSB.
+
+### 6.5 The planted cascode short
+tests/faults/shorted_cascode.patch joins M_cas's drain to its source in the template and in the
+layout script. On the slice's schematic staircase it raises row 1 above 1.0 LSB at most corners
+(runs/shorted_cascode-schematic.md), so the fault is visible to row 1 without weakening the
+design. signoff's own fault check needs the drawn slice and stays pending.
+
+### 6.6 Crossings and capacitor corners
+The staircase ran once on the schematic at the crossings of studies/slice_crossings.toml,
+outside CI (runs/slice_crossings.md): slow and cold and fast and hot at 1.62 V, capacitors and
+resistors high and low against them, and ff_85C_1v98 with capacitors high and low (W8). See that
+report for the figures; section 6.7 lists what it leaves open.
