@@ -196,27 +196,7 @@ def run_samples(form: str, text: str, nets: list[Path], defaults: dict[str, floa
     point = ngspice.Point(CORNER, *bench.parse_corner(CORNER))
     deck = ngspice.split_deck(text, f"{BENCH} ({form})")
 
-    def part(index: int, ks: list[int], stop) -> dict[int, dict[str, float]]:
-        out = {}
-        with ngspice.Worker(point, deck, nets, WORK / form / f"worker{index}", defaults, mismatch=True) as worker:
-            for k in ks:
-                if stop.is_set():
-                    break
-                found = worker.sample(k, names=FIGURES, label=form)
-                for name in FIGURES:
-                    if len(found[name]) != 1:
-                        raise StudyError(f"{form} sample {k}: {name} printed {len(found[name])} times, not once")
-                out[k] = {name: found[name][0] for name in FIGURES}
-        print(f"{form}: samples {' '.join(str(k) for k in out)} done", file=sys.stderr, flush=True)
-        return out
-
-    parts = min(jobs, count)
-    found: dict[int, dict[str, float]] = {}
-    for out in ngspice.first_failure([partial(part, j, list(range(j, count, parts))) for j in range(parts)], parts):
-        found.update(out)
-    if sorted(found) != list(range(count)):
-        raise StudyError(f"{form}: samples {sorted(found)}, not 0 to {count - 1}")
-    return [found[k] for k in range(count)]
+    return ngspice.draw_samples(point, deck, nets, WORK / form, defaults, FIGURES, count, jobs, form)
 
 
 def listed(words: list[str]) -> str:

@@ -66,6 +66,20 @@ def test_sample_k_is_the_same_draw_on_another_worker(tmp_path):
     assert alone == after_others
 
 
+def test_drawn_samples_are_the_same_on_one_worker_or_two(tmp_path):
+    once = ["mci_id_ua", "n1_gm_id"]
+    one = ngspice.draw_samples(TT, loop_deck(), CELL, tmp_path / "one", {"ibias": 0.3e-6}, once, 3, 1, "one")
+    two = ngspice.draw_samples(TT, loop_deck(), CELL, tmp_path / "two", {"ibias": 0.3e-6}, once, 3, 2, "two")
+    assert one == two and len(one) == 3
+    assert one[0]["mci_id_ua"] != one[1]["mci_id_ua"]
+
+
+def test_a_figure_printed_twice_fails_a_drawn_sample(tmp_path):
+    text = LOOP.read_text().replace(".endc", 'echo "mci_id_ua = 1"\n.endc', 1)
+    with pytest.raises(sim.SimError, match="mci_id_ua printed 2 times"):
+        ngspice.draw_samples(TT, loop_deck(text), CELL, tmp_path, {"ibias": 0.3e-6}, ["mci_id_ua"], 2, 1, "twice")
+
+
 def test_worker_agrees_with_a_batch_run_of_ci_steps(tmp_path):
     """Second simulation: the same deck and models in `ngspice -b`."""
     text = (ROOT / "benches" / "ci_steps.sp").read_text()

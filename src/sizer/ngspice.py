@@ -335,3 +335,33 @@ PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE | re.MULTILINE)
 def deck_params(text: str) -> list[str]:
     """Names of a deck's own .param lines, which a candidate may alter."""
     return PARAM.findall(text)
+
+
+def draw_samples(point: Point, deck, nets: list[Path], folder: Path, defaults: dict[str, float],
+                 names: list[str], count: int, jobs: int, label: str) -> list[dict[str, float]]:
+    """Samples 0 to count - 1, one value of each name a sample, shared by k mod n over n
+    mismatch workers in folder/worker0 onwards."""
+    from functools import partial
+
+    from . import sim
+
+    def part(index: int, ks: list[int], stop) -> dict[int, dict[str, float]]:
+        out = {}
+        with Worker(point, deck, nets, Path(folder) / f"worker{index}", defaults, mismatch=True) as worker:
+            for k in ks:
+                if stop.is_set():
+                    break
+                found = worker.sample(k, names=names, label=label)
+                for name in names:
+                    if len(found[name]) != 1:
+                        raise sim.SimError(f"{label} sample {k}: {name} printed {len(found[name])} times, not once")
+                out[k] = {name: found[name][0] for name in names}
+        return out
+
+    parts = max(1, min(jobs, count))
+    found: dict[int, dict[str, float]] = {}
+    for out in first_failure([partial(part, j, list(range(j, count, parts))) for j in range(parts)], parts):
+        found.update(out)
+    if sorted(found) != list(range(count)):
+        raise sim.SimError(f"{label}: samples {sorted(found)}, not 0 to {count - 1}")
+    return [found[k] for k in range(count)]
