@@ -283,10 +283,13 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        V_lsbc = 0.26 V, where the steps are 28 mV and reach the bottom of the span (reported,
        not rerun here).
      - high
-     - None yet. The design is not made weaker to catch it. If row 1 passes with the fault on
-       the slice, the fault entry stays a listed miss with its figures.
-     - The staircase with the fault, once the slice exists.
-     - listed miss (open)
+     - None. The design is not made weaker to catch it. Row 1 passes with the fault on the
+       slice's schematic, so the fault entry stays a listed miss with its figures.
+     - The slice's staircase with tests/faults/shorted_cascode.patch applied: 0.12 to 0.80 LSB
+       over the 21 corners (ff_85C_1v62 worst), against 0.21 to 0.59 LSB without it
+       (runs/shorted_cascode-schematic.md, runs/slice-schematic.md). signoff's fault check needs
+       the drawn slice.
+     - listed miss
    * - W2 ci_steps voids its run when TCI does not fall
      - A step that never ends gives a failed measure, so the run fails instead of printing a
        wrong step.

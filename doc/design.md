@@ -820,9 +820,13 @@ of the hold that follows the code is under 0.044 LSB.
 
 ### 6.5 The planted cascode short
 tests/faults/shorted_cascode.patch joins M_cas's drain to its source in the template and in the
-layout script. On the slice's schematic staircase it raises row 1 above 1.0 LSB at most corners
-(runs/shorted_cascode-schematic.md), so the fault is visible to row 1 without weakening the
-design. signoff's own fault check needs the drawn slice and stays pending.
+layout script. On the slice's schematic staircase the short moves row 1 to 0.12 to 0.80 LSB over
+the 21 corners, worst at ff_85C_1v62, against 0.21 to 0.59 LSB without it
+(runs/shorted_cascode-schematic.md). The comparator closes each step at V_lsbc whatever V_top
+does, so without the cascode only the overshoot's change with V_top is left, as design review
+R12 foresaw. Row 1 passes with the fault, so the fault stays a listed miss (W1): the design is
+not made weaker to catch it. A run before SAMPLE's timing was fixed read up to 7.8 LSB with the
+short, but all of that came from the first step's reading (section 6.4).
 
 ### 6.6 Crossings and capacitor corners
 The staircase ran once on the schematic at the crossings of studies/slice_crossings.toml,
