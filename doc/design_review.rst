@@ -272,9 +272,11 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        steps cut while row 3 still passes.
      - high
      - step_mv comes from a run with the planned 15 ns / 35 ns phases; the 100 ns phase serves
-       step_ns only.
-     - Binding project row step_sigma_slow_corner at ss_85C_1v62, 40 samples.
-     - open (pending)
+       step_ns only. benches/step_timing.sp is built so.
+     - Binding project row step_sigma_slow_corner at ss_85C_1v62, 40 samples: 0.609 % on the
+       slice's schematic (runs/slice-schematic-slow.md), 0.617 % at tt_27C_1v80 for row 3
+       (runs/slice-schematic.md). Pending until the slice is drawn.
+     - open (pending; met on the schematic)
    * - W1 the planted cascode short may not break row 1
      - On the redesigned schematic cell the short raises the 32-step spread from 0.09 to 0.50 LSB
        at tt, 0.09 to 0.27 LSB at ss_0C_1v62 and 0.10 to 0.69 LSB at ff_85C_1v98

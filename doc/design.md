@@ -800,7 +800,7 @@ tt_27C_1v80) and runs/slice-schematic-slow.md (40 samples at ss_85C_1v62):
 | 1 step_uniformity (LSB) | 0.21 to 0.59 | ss_0C_1v62 worst | 1.0 |
 | 2 step_time (ns) | 15.7 to 20.2 | ss_85C_1v62 worst | 50 |
 | 3 step_sigma (sigma/mean) | 0.617 % | tt_27C_1v80 | 1 % |
-| step_sigma_slow_corner (sigma/mean) | see runs/slice-schematic-slow.md | ss_85C_1v62 | 1 % |
+| step_sigma_slow_corner (sigma/mean) | 0.609 % | ss_85C_1v62 | 1 % |
 | 4 analog_current (uA) | 12.8 to 13.8 | fs_0C_1v98 worst | 20 |
 | step_time_reset (mV) | within 0.0007 of VSS | tt_85C_1v98 | +-0.8 |
 | hold_difference (LSB) | -6.51 to 0.044 | ff_85C_1v62 worst | +-0.05 (stretch), missed at the four 85C_1v62 corners |
