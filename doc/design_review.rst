@@ -199,7 +199,10 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        ss_85C_1v62 on the extracted cell): 0.78 %. Longest charge time over the
        samples, mean + 4.5 sigma: 23.7 ns at tt_27C_1v80 and 26.7 ns at
        ss_85C_1v62, against the 35 ns CI phase (runs/signoff-2026-12-22-row3.md). ci_steps voids
-       its run when CLK_CI cuts a step. The slice's row step_sigma_slow_corner stays pending.
+       its run when CLK_CI cuts a step. On the slice's schematic at ss_85C_1v62 the longest
+       charge time of 40 samples is 17.55 ns, the nominal plus 4.5 sigma 18.4 ns
+       (runs/slice_charge_tail.md); the slice's row step_sigma_slow_corner stays pending until
+       it is drawn.
      - covered on the cell
    * - R17 the lock left out one planted fault
      - The lock held the cascode short, the open SW2 twice and the tt-only optimiser, but not the

@@ -805,7 +805,9 @@ tt_27C_1v80) and runs/slice-schematic-slow.md (40 samples at ss_85C_1v62):
 | step_time_reset (mV) | within 0.0007 of VSS | tt_85C_1v98 | +-0.8 |
 | hold_difference (LSB) | -6.51 to 0.044 | ff_85C_1v62 worst | +-0.05 (stretch), missed at the four 85C_1v62 corners |
 
-Every column takes 32 steps of 21.3 to 23.0 mV. VDDD draws 0.7 to 5.0 uA, most at ff_85C_1v98. TCI stays below 0.1 mV through the masked cycle at every corner.
+Every column takes 32 steps of 21.3 to 23.0 mV. At ss_85C_1v62 the charge time of 40 samples
+reaches 17.55 ns at most, and the nominal plus 4.5 sigma is 18.4 ns, half the CI phase
+(runs/slice_charge_tail.md). VDDD draws 0.7 to 5.0 uA, most at ff_85C_1v98. TCI stays below 0.1 mV through the masked cycle at every corner.
 
 The first run read V_top 0.4 ns after SAMPLE fell, before the switch had opened at the slow
 corners, so step 1 took the switch's charge as well: 27 to 30 mV at ss_0C_1v62 and a spread of
