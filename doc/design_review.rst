@@ -367,7 +367,11 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - medium
      - None yet. The slice's trim range, or a C_ci node with less of M_ci in it, is set with the
        calibration work; the specification's corners do not set the capacitor corner.
-     - runs/crossings.md
+     - runs/crossings.md. On the slice's schematic (runs/slice_crossings.md) the mean step runs
+       from 21.04 mV at ff_85C_1v98 with capacitors high to 23.61 mV at ss_0C_1v62 with
+       capacitors low, -4.5 % and +7.2 % of tt's 22.02 mV, and row 1 holds (0.67 LSB at worst).
+       The schematic's steps are about 12 % short of the extracted cell's, so 32 steps end about
+       100 mV above V_ref there, and the span's coverage waits for the drawn slice.
      - listed miss
    * - W9 the cell misses its 0.5 % share of row 3
      - 0.79 % at tt_27C_1v80 on the extracted cell against the budget sheet's 0.5 % for the

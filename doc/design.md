@@ -833,5 +833,25 @@ short, but all of that came from the first step's reading (section 6.4).
 ### 6.6 Crossings and capacitor corners
 The staircase ran once on the schematic at the crossings of studies/slice_crossings.toml,
 outside CI (runs/slice_crossings.md): slow and cold and fast and hot at 1.62 V, capacitors and
-resistors high and low against them, and ff_85C_1v98 with capacitors high and low (W8). See that
-report for the figures; section 6.7 lists what it leaves open.
+resistors high and low against them, and ff_85C_1v98 with capacitors high and low (W8). Row 1
+holds at each: 0.23 to 0.67 LSB, worst at ss_0C_1v62 with capacitors low. The mean step moves
+with the capacitor corner, from 21.04 mV (ff_85C_1v98, capacitors high) to 23.61 mV
+(ss_0C_1v62, capacitors low), -4.5 % and +7.2 % against 22.02 mV at tt. That is inside the
+trim's reach of -7.2 % to +6.3 % on the schematic, where the extracted cell went to +11.5 %
+(W8). Because the schematic step is about 22 mV, 32 steps end about 100 mV above V_ref at every
+crossing, so the span's coverage can only be judged on the drawn slice. step_timing, the shortest
+of the slice's decks, ran at the same crossings (runs/slice_crossings-step_timing.md).
+
+### 6.7 Open
+- sample_hold, cap_array and column_adc are not drawn, so rows 1 to 4 and their project rows
+  stay on the pending list, and signoff runs them on the schematic. The cell's own step grows by
+  about 14 % after extraction (section 4.1); C_L was chosen for that, so the schematic slice's
+  steps of about 22 mV should come to about 25 mV once drawn.
+- The switch's leak at the top of the span (W39) is left for the sample_tracking and boundary
+  benches, which judge the sampled level directly.
+- The staircase runs without noise sources; the trrandom sources of the plan come later, so
+  row 1's figures here hold its static part only.
+- The shorted cascode does not break row 1 on the schematic (W1).
+- A signoff run now simulates the slice's three decks at 21 corners and 80 samples on the
+  schematic: the staircase alone takes about 2 CPU-minutes a corner, its five columns some
+  650 MB of memory a run.
