@@ -840,7 +840,9 @@ with the capacitor corner, from 21.04 mV (ff_85C_1v98, capacitors high) to 23.61
 trim's reach of -7.2 % to +6.3 % on the schematic, where the extracted cell went to +11.5 %
 (W8). Because the schematic step is about 22 mV, 32 steps end about 100 mV above V_ref at every
 crossing, so the span's coverage can only be judged on the drawn slice. step_timing, the shortest
-of the slice's decks, ran at the same crossings (runs/slice_crossings-step_timing.md).
+of the slice's decks, ran at the same crossings (runs/slice_crossings-step_timing.md): the step
+time is 20.0 ns at most (ss_0C_1v62, capacitors and resistors high), V_ci ends every reset within
+0.0005 mV of VSS, and TCI stays low through the masked cycle.
 
 ### 6.7 Open
 - sample_hold, cap_array and column_adc are not drawn, so rows 1 to 4 and their project rows
