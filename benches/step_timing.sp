@@ -1,7 +1,4 @@
-* step_timing: one column of the slice, 8 CI steps from the top of the span.
-* Run 1, the planned 15 ns / 35 ns phases: the mean step (row 3 under mismatch) and the charge
-* times. Run 2, a 100 ns CI phase that the clock never cuts: each step's reset and charge time
-* (row 2) and V_ci at the end of each reset (design review R20).
+* step_timing: one column of the slice, 8 CI steps from the top of the span
 
 .param vref = 0.70
 .param vlsbc = 0.2086

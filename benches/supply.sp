@@ -1,5 +1,4 @@
-* supply: one whole conversion of a column at the top of the span, its mean VDDA and VDDD
-* currents, and how V_top holds from DONE to the end of the fine phase at n = 32 and n = 1
+* supply: one whole conversion of a column at the top of the span, and V_top's hold after DONE
 
 .param vref = 0.70
 .param vlsbc = 0.2086

@@ -1,9 +1,8 @@
 * Generated file: do not edit. Written by sizer netlists (src/sizer/netlists.py)
 * from templates/cap_array.spice, sizing/column_adc.sizes.toml.
-* cap_array: C_ci (A) and C_R (B) units in one common-centroid column between dummy units,
-* and C_L. Layout plan (architecture 4): three columns of 15 unit places; the middle column's
-* places 1 to 13 hold BBBABABABABBB (top down), the other 32 places are dummies tied to VSS.
-* Both A and B have their centroid at place 7. Units: cap_mim_m3_1, c0 (first) on the top plate.
+* cap_array: C_ci and C_R units in one common-centroid column, their dummies, and C_L
+* Three columns of 15 unit places: the middle one's places 1 to 13 hold BBBABABABABBB (top down),
+* so A (C_ci) and B (C_R) both centre on place 7, and the other 32 places are dummies on VSS.
 .subckt cap_array VSS VTOP VCI VRAMP VCL
 * C_ci: four A units, VCI over VSS
 XA0 VCI VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3

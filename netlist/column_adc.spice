@@ -1,7 +1,6 @@
 * Generated file: do not edit. Written by sizer netlists (src/sizer/netlists.py)
 * from templates/column_adc.spice, sizing/column_adc.sizes.toml.
-* column_adc: the column slice. The four cells, the CI clock gate, the coarse-done latch and
-* the cascode's hold switch. Ports of architecture 1.2; VTOP, VCI and TCI are observation pins.
+* column_adc: the column slice
 .subckt column_adc VDDA VDDD VSS VIN VREF VLSBC VBIAS VCAS VCL VRAMP VBN SAMPLE AZ CLK_CI SS_EN COMP DONE VTOP VCI TCI
 XSH VDDA VDDD VSS VIN VTOP SAMPLE sample_hold
 XCA VSS VTOP VCI VRAMP VCL cap_array
