@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import annotate, bench, budget, netlists, ngspice, passes, sim, spec as specfile
 
-# Cells whose templates exist; the others of architecture 1.2 are not drawn yet.
+# Cells whose templates exist
 BUILT_CELLS = ["sa_ci_cell", "dm_comparator", "sample_hold", "cap_array", "column_adc"]
 # Cells whose layout width src/sizer/layout.py estimates
 WIDTH_ESTIMATES = ["sa_ci_cell"]
@@ -110,8 +110,8 @@ def run_bench_command(args) -> int:
         if args.extraction and args.netlist != "annotated":
             raise sim.SimError("--extraction goes with --netlist annotated")
         typical = next(c for c in spec.corners if c.process == "tt")
-        deck_text = (spec.root / "benches" / f"{args.name}.sp")
-        cells = bench.needed(spec.root, deck_text.read_text(), BUILT_CELLS) if deck_text.is_file() else BUILT_CELLS
+        deck_path = spec.root / "benches" / f"{args.name}.sp"
+        cells = bench.needed(spec.root, deck_path.read_text(), BUILT_CELLS) if deck_path.is_file() else BUILT_CELLS
         figures, drawn, loads = bench.run_corners(
             spec.root, args.name, points, cells, args.netlist, args.jobs or None, samples=args.samples,
             mismatch_point=ngspice.Point(typical.name, typical.process, typical.temp, typical.vdd),
