@@ -246,9 +246,10 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        (column_adc) hold it within 0.8 mV of VSS.
      - tests/test_slice_decks.py: an RC reset of 2 ns gives the hand reset time and V_ci, and one
        of 3 ns leaves V_ci at 1.7 mV and voids the run. On the schematic slice V_ci ends every
-       reset within 0.0007 mV of VSS (runs/slice-schematic.md); ci_reset_level runs on the
-       extracted cell in CI. step_time_reset stays under the locked pending row step_time* until
-       the slice is drawn.
+       reset within 0.0007 mV of VSS (runs/slice-schematic.md). On the extracted cell in CI,
+       ci_reset_level reads 0.0005 mV at worst and ci_step_time, now timed to 0.8 mV of VSS,
+       27.98 ns (ss_85C_1v62). step_time_reset stays under the locked pending row step_time*
+       until the slice is drawn.
      - covered
    * - C1 near the top of the span the coarse phase can end with no coarse code
      - 32 steps of 25 mV from V_ref + 797.5 mV leave V_top = V_ref - 2.5 mV, above a dynamic

@@ -846,7 +846,7 @@ time is 20.0 ns at most (ss_0C_1v62, capacitors and resistors high), V_ci ends e
 
 ### 6.7 Open
 - sample_hold, cap_array and column_adc are not drawn, so rows 1 to 4 and their project rows
-  stay on the pending list, and signoff runs them on the schematic. The cell's own step grows by
+  stay on the pending list. The cell's own step grows by
   about 14 % after extraction (section 4.1); C_L was chosen for that, so the schematic slice's
   steps of about 22 mV should come to about 25 mV once drawn.
 - The switch's leak at the top of the span (W39) is left for the sample_tracking and boundary
@@ -854,6 +854,8 @@ time is 20.0 ns at most (ss_0C_1v62, capacitors and resistors high), V_ci ends e
 - The staircase runs without noise sources; the trrandom sources of the plan come later, so
   row 1's figures here hold its static part only.
 - The shorted cascode does not break row 1 on the schematic (W1).
-- A signoff run now simulates the slice's three decks at 21 corners and 80 samples on the
-  schematic: the staircase alone takes about 2 CPU-minutes a corner, its five columns some
-  650 MB of memory a run.
+- signoff runs no deck of column_adc until the slice is drawn: its rows report the missing
+  layout and stand on the pending list, so the figures here come from the sizer's workers. Once
+  drawn, a signoff run will simulate the three decks at 21 corners and 80 samples. On the
+  schematic the staircase takes about 2 CPU-minutes a corner and some 650 MB of memory a run,
+  most of it the kit's device models, five columns over.
