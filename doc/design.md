@@ -807,9 +807,8 @@ tt_27C_1v80) and runs/slice-schematic-slow.md (40 samples at ss_85C_1v62):
 
 Row 4 agrees with the cells' own benches: dm_comparator draws 6.0 to 7.7 uA (row dm_current)
 and sa_ci_cell 5.9 to 6.7 uA a cycle ("Design review of the plan", section "Review of the
-landed cell and tool"), 11.9 to
-14.4 uA together, against 12.8 to 13.8 uA for the slice. Every column takes 32 steps of 21.3 to
-23.0 mV. At ss_85C_1v62 the charge time of 40 samples
+landed cell and tool"), 11.9 to 14.4 uA together, against 12.8 to 13.8 uA for the slice. Every
+column takes 32 steps of 21.3 to 23.0 mV. At ss_85C_1v62 the charge time of 40 samples
 reaches 17.55 ns at most, and the nominal plus 4.5 sigma is 18.4 ns, half the CI phase
 (runs/slice_charge_tail.md). VDDD draws 0.7 to 5.0 uA, most at ff_85C_1v98. TCI stays below 0.1 mV through the masked cycle at every corner.
 
