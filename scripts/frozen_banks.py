@@ -4,7 +4,6 @@ from __future__ import annotations
 import argparse
 import hashlib
 import math
-import resource
 import shutil
 import sys
 from pathlib import Path
@@ -34,10 +33,6 @@ def shown(path: Path) -> str:
     path = path.resolve()
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
-
-def children_cpu() -> float:
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_form(form: str, text: str, netlist: Path, defaults: dict[str, float], count: int,
@@ -136,9 +131,9 @@ def main() -> int:
             shutil.rmtree(WORK / form)
     results, cpu = {}, {}
     for form, text in forms.items():
-        before = children_cpu()
+        before = reports.children_cpu()
         results[form] = run_form(form, text, netlist, defaults, args.samples, args.jobs)
-        cpu[form] = children_cpu() - before
+        cpu[form] = reports.children_cpu() - before
 
     for name in LINES:
         moved = samples.summary([s[name] for s in results["frozen"]]).sigma

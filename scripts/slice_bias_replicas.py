@@ -4,7 +4,6 @@ from __future__ import annotations
 import argparse
 import math
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -174,10 +173,6 @@ def git(*words: str, strip: bool = True) -> str:
     return done.stdout.strip() if strip else done.stdout
 
 
-def children_cpu() -> float:
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def nominal(form: str, text: str, nets: list[Path], defaults: dict[str, float], stop) -> dict[str, float]:
     point = ngspice.Point(CORNER, *bench.parse_corner(CORNER))
@@ -195,7 +190,6 @@ def run_samples(form: str, text: str, nets: list[Path], defaults: dict[str, floa
                 jobs: int) -> list[dict[str, float]]:
     point = ngspice.Point(CORNER, *bench.parse_corner(CORNER))
     deck = ngspice.split_deck(text, f"{BENCH} ({form})")
-
     return ngspice.draw_samples(point, deck, nets, WORK / form, defaults, FIGURES, count, jobs, form)
 
 
@@ -337,9 +331,9 @@ def main() -> int:
     # samples, one form after the other
     results, cpu = {}, {}
     for form, deck in forms.items():
-        start = children_cpu()
+        start = reports.children_cpu()
         results[form] = run_samples(form, deck, nets, defaults, args.samples, args.jobs)
-        cpu[form] = children_cpu() - start
+        cpu[form] = reports.children_cpu() - start
 
     lines, stands_in = report(args, provenance, git("rev-parse", "--short", commit), levels, results, cpu)
     reports.write(ROOT / args.out, lines)

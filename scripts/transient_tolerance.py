@@ -7,7 +7,6 @@ import hashlib
 import math
 import os
 import re
-import resource
 import shutil
 import sys
 import time
@@ -206,10 +205,6 @@ def with_step(text: str, step: str, where: str) -> str:
     return bench.replace_once(text, lines[0] + "\n", f"tran 0.01n {m.group(1)} 0 {step}\n", where)
 
 
-def children_cpu() -> float:
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
 
 def run_tasks(tasks: list, jobs: int) -> dict:
     """Run every task on `jobs` threads, each with its own worker; the first failure stops the
@@ -265,10 +260,10 @@ def run_setting(step: str, texts: dict, points: dict, netlist: Path, jobs: int) 
                                  list(range(j, SAMPLES, parts)))
                      for c in SAMPLED for j in range(parts)]
             expected = {(name, c, k) for c in SAMPLED for k in range(SAMPLES)}
-        cpu, wall = children_cpu(), time.perf_counter()
+        cpu, wall = reports.children_cpu(), time.perf_counter()
         found = run_tasks(tasks, jobs)
         # every worker is closed here, so RUSAGE_CHILDREN holds all of its children
-        timing[name] = (children_cpu() - cpu, time.perf_counter() - wall, len(expected))
+        timing[name] = (reports.children_cpu() - cpu, time.perf_counter() - wall, len(expected))
         if set(found) != expected:
             raise StepError(f"{name} at {step}: {len(found)} runs came back, {len(expected)} expected")
         figures.update(found)

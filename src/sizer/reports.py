@@ -1,6 +1,7 @@
 """Provenance and output of the short reports in runs/."""
 from __future__ import annotations
 
+import resource
 import subprocess
 from pathlib import Path
 
@@ -28,3 +29,9 @@ def write(path: Path, lines: list[str]) -> None:
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
     print(text, end="")
+
+
+def children_cpu() -> float:
+    """User plus system CPU seconds of this process's finished children (closed ngspice workers)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
