@@ -173,10 +173,11 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        its reset from AZ's fall to SAMPLE's (doc/design.md, section 6.2), and the switch is sized
        for the 55 ns that this leaves.
      - runs/sample_switch.md: the committed switch (7.36/13.46 um) leaves at most 0.049 LSB at
-       ss_0C_1v62 with the mask and 2.97 LSB without it; its largest resistance is 23.2 kOhm.
-       step_timing prints TCI through the masked cycle: under 0.1 mV at every corner
-       (runs/slice-schematic.md). The sample_tracking row's bench is still to come.
-     - partly (sample_tracking pending)
+       ss_0C_1v62 with the mask and 2.97 LSB without it, in sample_hold alone; in the slice,
+       AZ's fall leaves V_top outside 0.05 LSB at ss_0C_1v62 near 0.9 V. Its largest resistance
+       is 23.2 kOhm. step_timing prints TCI through the masked cycle: under 0.1 mV at every
+       corner (runs/slice-schematic.md). The sample_tracking row's bench is still to come.
+     - partly (sample_tracking not met)
    * - R15 the cascode runs out of headroom at the bottom of the span
      - 32 steps from V_ref + 0.8 V at ff_85C_1v98: the step falls from 28.28 to 28.03 mV near
        V_ref, 0.34 LSB against row 1's static share of 0.30. The 8-step bench reads 0.0077 LSB.
@@ -269,7 +270,7 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
      - sample_hold is sized to a binding tracking bench at every corner.
      - Binding project row sample_tracking: levels across the span, 0.9 V included, each after
        a far different sample, within 0.5 LSB.
-     - open (pending)
+     - open (not met by the committed switch)
    * - C3 row 3's 100 ns CI phase hides steps that the 35 ns phase cuts
      - With the planned phases and M_ci's current 10 % low, TCI falls at least 16.7 ns before the
        CI phase ends on this cell (runs/review_cases.md), but a slower cell would have its
@@ -735,4 +736,10 @@ not built yet; its item stands on signoff/pending where signoff judges it), or l
        sample_tracking and boundary rows (a series switch with its middle node held, or a
        bootstrapped NMOS).
      - Stretch row hold_difference on the supply bench (runs/slice-schematic.md)
+     - listed miss
+   * - W40 the switch study left out AZ's fall and the turn-off
+     - It drove sample_hold alone from an ideal VIN with SAMPLE held high.
+     - high
+     - None yet, the switch is to be redesigned (W39).
+     - sample_tracking
      - listed miss

@@ -749,9 +749,12 @@ One conversion, with the clocks that the benches use:
   switch. With the fourth cycle masked, V_top has from the end of the third cycle's step to
   SAMPLE's fall, about 55 ns, to settle. The study runs/sample_switch.md sized the switch for that:
   the first cut (4 and 8 um) left 1.03 LSB at ss_0C_1v62, and 7.36/13.46 um, 23.2 kOhm at worst,
-  leaves at most 0.049 LSB; without the mask the same switch would leave 2.97 LSB. SW2 and
-  the CI comparator's auto-zero stay on through the masked cycle, so step 1 follows a longer
-  reset than the others; the staircase measures it with them.
+  leaves at most 0.049 LSB; without the mask the same switch would leave 2.97 LSB. The study
+  runs sample_hold alone. In the slice the last disturbance is AZ's fall, when ST joins
+  dm_comparator's plate, held at VREF, to V_top, and at ss_0C_1v62 near VIN = 0.9 V V_top then
+  fails to settle within 0.05 LSB of VIN. SW2 and the CI comparator's auto-zero stay on through
+  the masked cycle, so step 1 follows a longer reset than the others; the staircase measures it
+  with them.
 - AZ's fall marks the masked cycle, so the mask needs no port of its own, and dm_comparator gets
   the whole last cycle to settle on V_top before its first decision.
 - The clock gate changes only while CLK_CI is low, so DONE or SAMPLE can never cut a CI phase
@@ -852,6 +855,9 @@ time is 20.0 ns at most (ss_0C_1v62, capacitors and resistors high), V_ci ends e
   stay on the pending list. The cell's own step grows by
   about 14 % after extraction (section 4.1); C_L was chosen for that, so the schematic slice's
   steps of about 22 mV should come to about 25 mV once drawn.
+- The committed sample_hold misses sample_tracking: the switch's channel charge, left on V_top
+  when SAMPLE falls, makes the held level follow VIN by more than the row allows. The row stays
+  on the pending list, and its tracking bench is not built.
 - The switch's leak at the top of the span (W39) is left for the sample_tracking and boundary
   benches, which judge the sampled level directly.
 - The staircase runs without noise sources; the trrandom sources of the plan come later, so
